@@ -1,0 +1,47 @@
+front-end loop gain by tian's probe
+
+vdd vdda 0 {vdd}
+vpd pdin 0 0
+rpd pdin pd 1k
+
+xcore vdda 0 pd vgpl v1 v2 vs vref iamp iota fe_core
+xamp vdda 0 pd v2 v1 vgpa iamp fe_amp
+
+* loop broken between the op amp output and the mirror gates
+vprobe vgpl vgpa dc 0 ac 0
+iprobe 0 vgpa dc 0 ac 0
+
+* sampler input arrays, stand-in
+csamp vs 0 150f
+cref vref 0 1p
+* int_ota bias input, stand-in
+xota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* the zero-current state is a valid operating point, so the op is seeded near the running one
+.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgpa)=0.68 v(vgpl)=0.68 v(iamp)=0.74 v(iota)=0.7 v(xcore.armed)=0 v(xcore.nbias)=0.72 v(xamp.tail)=0.85 v(xamp.n1)=0.51 v(xamp.d1)=0.67
+
+.control
+save v(vgpa) v(vgpl) i(vprobe) v(vs) v(v1) v(v2) v(xamp.n1) v(xamp.d1) v(xamp.tail)
+op
+print v(vs) v(v1) v(v2) v(vgpa) v(xamp.n1) v(xamp.d1) v(xamp.tail)
+alter vprobe acmag=1
+ac dec 40 100 100meg
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 100 100meg
+
+* tian: tv from the voltage run, ti from the current run
+let tv = -ac1.v(vgpa)/ac1.v(vgpl)
+let iy = -ac2.i(vprobe)
+let ti = (1 - iy)/iy
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = db(t)
+let tph = 180*cph(t)/pi
+meas ac ugf when tmag=0 cross=1
+meas ac ph_ugf find tph when tmag=0 cross=1
+meas ac dc_gain_db find tmag at=100
+let pm_deg = 180 + ph_ugf
+let ugf_mhz = ugf/1e6
+print pm_deg ugf_mhz dc_gain_db
+.endc
+.end
