@@ -1,7 +1,7 @@
 .subckt fe_core vdda vss pd vgp v1 v2 vs vref iamp iota
 
 * sensing pair
-* mn1 and each mn2 unit sit near ic 0.06 at 2.5 ua, so the pair stays in weak inversion
+* mn1 sits near ic 0.1 at 2.5 ua, each mn2 unit at one eighth of that
 xmn1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
 xmn2a v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
 xmn2b v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
@@ -12,7 +12,7 @@ xmn2f v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58
 xmn2g v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
 xmn2h v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
 
-* degeneration, about 22 kohm
+* degeneration, about 26 kohm
 xr vs vss vss sky130_fd_pr__res_high_po w=1.41 l=112
 
 * pmos mirrors
