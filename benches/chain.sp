@@ -1,0 +1,47 @@
+guardtherm chain: 64-cycle conversion from power-down release
+.include ../ip/tsense.sp
+.include channel.inc
+
+* power-down pin, released at 2.1 us
+vpdop pd_ofs 0 0
+vpd pd_src pd_ofs pwl(0 {vccd} 2.1u {vccd} 2.105u 0)
+rpd pd_src pd 1k
+
+.control
+save v(clkg) v(rst) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd) i(vdda) i(vccd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
+tran 2n 100.4u
+let half = v(vccd)[0] / 2
+
+* conversion window
+meas tran t_release when v(rst)=half fall=1
+meas tran t_done when v(done)=half rise=1
+meas tran t_first when v(clkg)=half rise=1 td=$&t_release
+meas tran out_cm find par('(v(outp)+v(outn))/2-v(vcm)') at=$&t_first
+let vocm_mv = out_cm * 1000
+print vocm_mv
+
+* supply power over the conversion
+meas tran idda avg i(vdda) from=$&t_release to=$&t_done
+meas tran iccd avg i(vccd) from=$&t_release to=$&t_done
+let active_uw = -(idda * v(vdda)[0] + iccd * v(vccd)[0]) * 1e6
+print active_uw
+
+* count from the result register
+let count = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  meas tran level find v(c$bit) at=100.3u
+  let count = count + weight * (level gt half)
+  let weight = 2 * weight
+end
+print count
+
+* mu from the operating point with power-down low
+let pd_low = -v(vccd)[0]
+alter vpdop dc = $&pd_low
+op
+let mu_dc = 3 * v(vs) / v(vref)
+let count_error = tran1.count - 64 * mu_dc
+print mu_dc count_error
+.endc
+.end

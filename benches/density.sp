@@ -1,0 +1,47 @@
+guardtherm density: bit density from end-of-phase samples with the sampler clocked
+.include ../ip/tsense.sp
+.include clocked.inc
+
+* power-down low throughout, integrator released at 4 us
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vrst rst_src 0 pwl(0 {vdd} 4.005u {vdd} 4.01u 0)
+
+.control
+save v(vs) v(vref) v(vdda) v(xdut.p1d) v(xdut.p2d) v(xdut.fb2)
+tran 2n 12.2u
+let half = v(vdda)[0] / 2
+
+* operating point before the first clock edge
+let vs_dc = v(vs)[0]
+let vref_dc = v(vref)[0]
+let mu_dc = 3 * vs_dc / vref_dc
+
+* end-of-phase samples from 8 us
+let vs_p1 = 0
+let vs_p2 = 0
+let vref_p1 = 0
+let vref_p2 = 0
+foreach n 1 2 3 4
+  meas tran sample find v(vs) when v(xdut.p1d)=half fall=$n td=8u
+  let vs_p1 = vs_p1 + sample / 4
+  meas tran sample find v(vs) when v(xdut.p2d)=half fall=$n td=8u
+  let vs_p2 = vs_p2 + sample / 4
+  meas tran sample find v(vref) when v(xdut.p1d)=half fall=$n td=8u
+  let vref_p1 = vref_p1 + sample / 4
+  meas tran sample find v(vref) when v(xdut.fb2)=half fall=$n td=8u
+  let vref_p2 = vref_p2 + sample / 4
+end
+
+* the P input array takes vs at the end of phase 1 and the N array at the end of phase 2
+* the 5C arrays take vref at the end of phase 2 and the 4C arrays at the end of phase 1
+let vs_eff = (vs_p1 + vs_p2) / 2
+let vref_eff = 5 * vref_p2 - 4 * vref_p1
+let mu = 3 * vs_eff / vref_eff
+let mu_error_pct = (mu / mu_dc - 1) * 100
+let vs_error_pct = (vs_eff / vs_dc - 1) * 100
+let vref_error_pct = (vref_eff / vref_dc - 1) * 100
+let vref_b_pct = (vref_p2 / vref_p1 - 1) * 100
+print mu mu_dc mu_error_pct vs_error_pct vref_error_pct vref_b_pct
+.endc
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit existed, and reviewed again from the
+specification and the plan alone. Each fault found is kept here with its failing case, its
+severity, the fix carried by the design and the run that covers it. A result is entered only
+where that run was made.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - D1
+     - tt, 27 °C, 1.8 V, power-down high with the clock running at 2 MHz. A clocked
+       flip-flop draws about 50 nA even in reset, so two synchroniser stages alone exceed the
+       50 nA limit, and about 50 flip-flops draw 2 to 2.8 µA.
+     - blocker
+     - A static gate of clk and pd in clkgen clocks both the logic and the phases. Both power
+       rows count the logic on transistors once its gate netlist exists.
+     - idle bench, power-down entered from a finished conversion: RESULT_D1
+   * - D2
+     - Each phase the input array draws 3C·vs from vs, which recovers through the slow v2
+       node. With 50 fF units and a 1 µA core the end-of-phase ΔVGS sat 3.5 % above DC.
+     - major
+     - Core at 2.5 µA a branch, 25 fF units, vref from a replica branch with at most 1 pF and
+       no decoupling. The chain takes μ from the DC operating point, and the density bench
+       prints the sampled-to-DC error.
+     - density bench at every corner: RESULT_D2
+   * - D3
+     - Phases gated by run, which rose only after the settle, left the CMFB and the comparator
+       unclocked until the first counted cycle, so the output common mode started far from vcm
+       at ss.
+     - major
+     - run rises at the synchronised release. Phases, CMFB and comparator are clocked through
+       the whole settle with Cint shorted, and rst_int is released at the start of a phase 1.
+     - chain bench, output common mode at the first counted edge: RESULT_D3
+   * - D4
+     - The OTA offset enters as μ = 3·(ΔVGS + 2·Vos)/VGS1, about 1.7 counts of 64 at 1σ.
+     - major
+     - The OTA is chopped once a conversion, at its half. The model carries the OTA offset and
+       its 1/f noise.
+     - chain bench, chop toggled at the half: RESULT_D4
+   * - D5
+     - Front-end loop at ss, −20 °C: the v2 pole near 1 MHz and a right-half-plane zero near
+       4 MHz leave about 20° at a 1 MHz crossover.
+     - major
+     - Crossover held at 0.3 MHz or less with the v2 pole and the zero at least three times
+       higher.
+     - loop bench at every corner: RESULT_D5
+   * - D6
+     - With a weakly inverted pair and k = 4, μ reaches 0.83 to 0.90 at ff, 80 °C.
+     - minor
+     - k = 3, VGS1 taken from the kit, an inversion window of 0.02 to 0.1.
+     - density bench at ff with 1.62 and 1.98 V: RESULT_D6
+   * - D7
+     - A regular pfet_01v8 input pair needs 1.16 V of VSG at ss, −20 °C, leaving the tail under
+       0.1 V at 1.62 V.
+     - minor
+     - pfet_01v8_lvt input pair in a source-tied well.
+     - loop bench operating point at ss: RESULT_D7
+   * - D8
+     - Budget lines off by a factor (OTA leakage per cycle, trim noise, µV to °C).
+     - minor
+     - Budgets restated; the trimmed-error sum is 2.25 °C against 2.5 °C.
+     - trim and resolution rows through the model, not built yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R1
+     - The drawn front end is held to no DRC or LVS check. A spacing error does not change the
+       extracted netlist, and a small mirror ratio error is absorbed by the trim, so a faulty
+       layout would pass every bench.
+     - major
+     - The drawn front end gets a sign-off configuration of kind analog of its own, with DRC,
+       LVS and one row on the front end alone. The startup and trim benches run on its
+       extracted netlist.
+     - not built yet, listed as pending (fe_layout, fe_analog_config)
