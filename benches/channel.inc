@@ -1,3 +1,6 @@
+* the bridges would cut trtol to 1 and triple the time points; they pass only clock-edge events
+.option xtrtol=7
+
 * supplies
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
