@@ -2,9 +2,8 @@ guardtherm chain: 64-cycle conversion from power-down release
 .include ../ip/tsense.sp
 .include channel.inc
 
-* power-down pin, released at 2.1 us
-vpdop pd_ofs 0 0
-vpd pd_src pd_ofs pwl(0 {vccd} 2.1u {vccd} 2.105u 0)
+* power-down pin: low for the operating point, asserted at 0.1 us and released at 2.1 us
+vpd pd_src 0 pwl(0 0 0.1u 0 0.105u {vccd} 2.1u {vccd} 2.105u 0)
 rpd pd_src pd 1k
 
 .control
@@ -12,12 +11,17 @@ save v(clkg) v(rst) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd)
 tran 2n 100.4u
 let half = v(vccd)[0] / 2
 
+* mu from the operating point before power-down
+let mu_dc = 3 * v(vs)[0] / v(vref)[0]
+
 * conversion window
 meas tran t_release when v(rst)=half fall=1
 meas tran t_done when v(done)=half rise=1
 meas tran t_first when v(clkg)=half rise=1 td=$&t_release
-meas tran out_cm find par('(v(outp)+v(outn))/2-v(vcm)') at=$&t_first
-let vocm_mv = out_cm * 1000
+meas tran outp_first find v(outp) at=$&t_first
+meas tran outn_first find v(outn) at=$&t_first
+meas tran vcm_first find v(vcm) at=$&t_first
+let vocm_mv = ((outp_first + outn_first) / 2 - vcm_first) * 1000
 print vocm_mv
 
 * supply power over the conversion
@@ -34,14 +38,7 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   let count = count + weight * (level gt half)
   let weight = 2 * weight
 end
-print count
-
-* mu from the operating point with power-down low
-let pd_low = -v(vccd)[0]
-alter vpdop dc = $&pd_low
-op
-let mu_dc = 3 * v(vs) / v(vref)
-let count_error = tran1.count - 64 * mu_dc
-print mu_dc count_error
+let count_error = count - 64 * mu_dc
+print count mu_dc count_error
 .endc
 .end

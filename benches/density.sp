@@ -9,7 +9,7 @@ vrst rst_src 0 pwl(0 {vdd} 4.005u {vdd} 4.01u 0)
 
 .control
 save v(vs) v(vref) v(vdda) v(xdut.p1d) v(xdut.p2d) v(xdut.fb2)
-tran 2n 12.2u
+tran 2n 20.2u
 let half = v(vdda)[0] / 2
 
 * operating point before the first clock edge
@@ -17,19 +17,26 @@ let vs_dc = v(vs)[0]
 let vref_dc = v(vref)[0]
 let mu_dc = 3 * vs_dc / vref_dc
 
-* end-of-phase samples from 8 us
+* end-of-phase samples from 6 us
+* each is read 5 ns before the bottom-plate edge, ahead of the top-plate switch that freezes the charge
 let vs_p1 = 0
 let vs_p2 = 0
 let vref_p1 = 0
 let vref_p2 = 0
 foreach n 1 2 3 4
-  meas tran sample find v(vs) when v(xdut.p1d)=half fall=$n td=8u
+  meas tran edge when v(xdut.p1d)=half fall=$n td=6u
+  let before = edge - 5n
+  meas tran sample find v(vs) at=$&before
   let vs_p1 = vs_p1 + sample / 4
-  meas tran sample find v(vs) when v(xdut.p2d)=half fall=$n td=8u
-  let vs_p2 = vs_p2 + sample / 4
-  meas tran sample find v(vref) when v(xdut.p1d)=half fall=$n td=8u
+  meas tran sample find v(vref) at=$&before
   let vref_p1 = vref_p1 + sample / 4
-  meas tran sample find v(vref) when v(xdut.fb2)=half fall=$n td=8u
+  meas tran edge when v(xdut.p2d)=half fall=$n td=6u
+  let before = edge - 5n
+  meas tran sample find v(vs) at=$&before
+  let vs_p2 = vs_p2 + sample / 4
+  meas tran edge when v(xdut.fb2)=half fall=$n td=6u
+  let before = edge - 5n
+  meas tran sample find v(vref) at=$&before
   let vref_p2 = vref_p2 + sample / 4
 end
 

@@ -12,10 +12,12 @@ save v(vs) v(vdda) v(xdut.p1d)
 tran 2n 64.1u
 let half = v(vdda)[0] / 2
 
-* final value from the last four end-of-phase samples
+* final value from the last four end-of-phase samples, each 5 ns before the bottom-plate edge
 let final = 0
 foreach n 1 2 3 4
-  meas tran sample find v(vs) when v(xdut.p1d)=half fall=$n td=62u
+  meas tran edge when v(xdut.p1d)=half fall=$n td=62u
+  let before = edge - 5n
+  meas tran sample find v(vs) at=$&before
   let final = final + sample / 4
 end
 
@@ -23,10 +25,11 @@ end
 let last_out = 1.105e-6
 let n = 1
 while n le 122
-  meas tran sample find v(vs) when v(xdut.p1d)=half fall=$&n td=1.1u
-  meas tran instant when v(xdut.p1d)=half fall=$&n td=1.1u
+  meas tran edge when v(xdut.p1d)=half fall=$&n td=1.1u
+  let before = edge - 5n
+  meas tran sample find v(vs) at=$&before
   if abs(sample - final) gt 25e-6
-    let last_out = instant
+    let last_out = edge
   end
   let n = n + 1
 end
