@@ -18,12 +18,12 @@ cref vref 0 1p
 xota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * the zero-current state is a valid operating point, so the op is seeded near the running one
-.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgpa)=0.68 v(vgpl)=0.68 v(iamp)=0.74 v(iota)=0.7 v(xcore.armed)=0 v(xcore.nbias)=0.72 v(xamp.tail)=0.85 v(xamp.n1)=0.51 v(xamp.d1)=0.67
+.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgpa)=0.68 v(vgpl)=0.68 v(iamp)=0.74 v(iota)=0.7 v(xcore.armed)=0 v(xcore.nbias)=0.72 v(xamp.tail)=0.1 v(xamp.n1)=0.51 v(xamp.d1)=0.59 v(xamp.nbias)=0.5
 
 .control
-save v(vgpa) v(vgpl) i(vprobe) v(vs) v(v1) v(v2) v(xamp.n1) v(xamp.d1) v(xamp.tail)
+save v(vgpa) v(vgpl) i(vprobe) v(vs) v(v1) v(v2) v(xamp.n1) v(xamp.d1) v(xamp.tail) v(xcore.armed)
 op
-print v(vs) v(v1) v(v2) v(vgpa) v(xamp.n1) v(xamp.d1) v(xamp.tail)
+print v(vs) v(v1) v(v2) v(vgpa) v(xamp.n1) v(xamp.d1) v(xamp.tail) v(xcore.armed)
 alter vprobe acmag=1
 ac dec 40 100 100meg
 alter vprobe acmag=0
@@ -43,5 +43,20 @@ meas ac dc_gain_db find tmag at=100
 let pm_deg = 180 + ph_ugf
 let ugf_mhz = ugf/1e6
 print pm_deg ugf_mhz dc_gain_db
+
+* core poles from the voltage run: v2 and v1 per volt on the mirror gates
+* the two paths subtract, so their gains and poles place the right-half-plane zero
+setplot ac1
+let h2 = db(v(v2)/v(vgpl))
+let h1 = db(v(v1)/v(vgpl))
+let h2_3db = h2[0] - 3
+let h1_3db = h1[0] - 3
+meas ac f_v2 when h2=h2_3db cross=1
+meas ac f_v1 when h1=h1_3db cross=1
+let a2 = mag(v(v2)/v(vgpl))
+let a1 = mag(v(v1)/v(vgpl))
+let v2_pole_mhz = f_v2/1e6
+let rhp_zero_mhz = (a2[0] - a1[0])/(a1[0]/f_v2 - a2[0]/f_v1)/1e6
+print v2_pole_mhz rhp_zero_mhz
 .endc
 .end

@@ -2,33 +2,48 @@
 
 * bias from the core's iamp sink
 xmpb ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpt tail ibias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a quarter of ibias into the tail diode
+xmpn nbias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* input pair, wells tied to the common source
-* 1500 um2 a device for the offset, since the lvt mismatch coefficient is near 11 mv um
-xm1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=125 l=12 ad=36.25 as=36.25 pd=250.58 ps=250.58
-xm2 n1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=125 l=12 ad=36.25 as=36.25 pd=250.58 ps=250.58
+* tail
+* wide and weakly inverted, since the pair leaves it only 0.1 v
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* input pair
+* the nmos lvt pair sits 0.1 v above vss at every corner because it follows vgs1, and its mismatch
+* coefficient is half that of the pmos lvt. 700 um2 a device is the most that keeps the v2 pole
+* three times above the crossover.
+xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xm2 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * load
-* long and strongly inverted so its mismatch reaches the input at a low gm ratio
-xm3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 n1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two l=20 units in series a side hold gm/id near 10 with 0.2 v left for the pair at 1.62 v
+xm3a d1s d1 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3b d1 d1 d1s vdda sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4a n1s d1 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4b n1 d1 n1s vdda sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * second stage
+* the source follows the core current, so a surge of core current pulls vgp up
 xm6 out n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm7 out ibias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation
+* four units, about 3.2 pf, hold the crossover near 0.2 mhz
 xrz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=150
 xcca nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccb nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccc nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccd nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * power-down
 xmpi pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmni pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpu ibias pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn n1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpl d1 pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdo n1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads, estimated until drawn
 cw1 tail vss 5f
@@ -38,4 +53,7 @@ cw4 nz vss 2f
 cw5 out vss 5f
 cw6 ibias vss 3f
 cw7 pdb vss 2f
+cw8 nbias vss 3f
+cw9 d1s vss 1f
+cw10 n1s vss 1f
 .ends fe_amp

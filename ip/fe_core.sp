@@ -25,7 +25,7 @@ xmp3 vref vgp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.5
 xmn1r vref vref vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
 
 * bias branch and outputs
-* one eighth of a core branch
+* near a fifth of a core branch, because the narrow device runs above its w/l ratio
 xmp4 nbias vgp vdda vdda sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnia iamp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,15 +34,23 @@ xmnob iota nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 xmnoc iota nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
-* armed is charged in power-down and discharged once the replica carries current, so no current flows after start.
-* the kick biases the op amp through iamp and lifts v1 above v2. it never pulls vgp, because a step on vgp
-* couples through the miller capacitor and cuts off the op amp's second stage.
-xmsa armed pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsd armed vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsk iamp armed kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmse kick pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsl lift pdb vdda vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsv v1 armed lift vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* a weak chain gated by vref feeds the diode armed while the replica carries no current. armed mirrors a
+* kick into iamp, which biases the op amp, and through liftg a lift into v1, which the op amp answers by
+* pulling vgp down. once vref rises, xmsd takes the chain current and both paths turn off. if the core
+* ever stops, vref falls and the start-up comes back, so the zero-current state cannot hold.
+* the chain draws 10 to 190 na through xmsd in normal operation.
+xmsc arm0 pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsa arm1 vref arm0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsb armed vref arm1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trips with vref about 70 to 110 mv below vgs1
+xmsd armed vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsn armed armed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* kick of six times the chain current
+xmsk iamp armed vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lift of eight times the chain current, enough for the op amp's nmos pair to carry its tail
+xmsm liftg armed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp liftg liftg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsv v1 liftg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down
 xmpi pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -52,6 +60,8 @@ xmd1 v1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xmd2 v2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdr vref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdb nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmda armed pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmpl liftg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads, estimated until drawn
 cw1 v1 vss 5f
@@ -63,7 +73,8 @@ cw6 nbias vss 2f
 cw7 iamp vss 3f
 cw8 iota vss 5f
 cw9 armed vss 1f
-cw10 kick vss 1f
-cw11 lift vss 1f
+cw10 arm0 vss 1f
+cw11 liftg vss 1f
 cw12 pdb vss 3f
+cw13 arm1 vss 1f
 .ends fe_core
