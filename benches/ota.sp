@@ -1,0 +1,162 @@
+int_ota in its integrating phase, differential and common-mode loops
+
+vdd vdda 0 {vdd}
+vddref vddref 0 {vdd}
+vddcmp vddcmp 0 {vdd}
+
+* front-end sink stand-in, about 1 ua out of ibias
+rref vddref nref 1.15meg
+xmref1 nref nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref2 ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* controls, phase 2 held for the ac analysis
+vpd pds 0 0
+rpd pds pd 1k
+vchop chops 0 0
+rchop chops chop 1k
+vp1 p1s 0 pulse(0 {vdd} 1 2n 2n 1 2)
+rp1 p1s p1 1k
+vp1b p1bs 0 pulse({vdd} 0 1 2n 2n 1 2)
+rp1b p1bs p1b 1k
+vp2 p2s 0 pulse({vdd} 0 1 2n 2n 1 2)
+rp2 p2s p2 1k
+vp2b p2bs 0 pulse(0 {vdd} 1 2n 2n 1 2)
+rp2b p2bs p2b 1k
+
+xota vdda 0 pd ibias sump sumn outp outn vcm chop p1 p1b p2 p2b int_ota
+
+* sampling and feedback arrays, 3c + 5c + 4c a side, bottom plates at vss
+vbot bots 0 0
+rbot bots bot 1k
+xcsp1 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp2 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp3 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp4 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp5 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp6 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp7 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp8 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp9 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp10 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp11 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsp12 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn1 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn2 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn3 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn4 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn5 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn6 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn7 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn8 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn9 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn10 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn11 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsn12 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+
+* integrating capacitors, 8c from each input to the opposite output
+xcip1 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcip2 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcip3 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcip4 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcip5 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcip6 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcip7 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcip8 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin1 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin2 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin3 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin4 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin5 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin6 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin7 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcin8 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+
+* comparator load, in reset
+vclk clks 0 0
+rclk clks clk 1k
+xcmp vddcmp 0 ln lp clk q qb comparator
+cq q 0 5f
+cqb qb 0 5f
+
+* differential probes between the outputs and their loads
+vtp lp outp dc 0 ac 0
+vtn ln outn dc 0 ac 0
+itp 0 lp dc 0 ac 0
+itn 0 ln dc 0 ac 0
+
+* dc paths for the operating point: the summing nodes and the common-mode control node float
+* between refreshes, so high resistances set the levels that the switching leaves there
+rdcp sump ln 1e12
+rdcn sumn lp 1e12
+bcm vcset 0 v = v(xota.vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)
+rcm vcset xota.vc 1e9
+
+* common-mode return ratio: the sinks' gm is cancelled by gcp and gcn (ac only) and
+* replaced by the test currents itcp and itcn
+ehp hpa 0 xota.vc 0 1
+chp hpa hp 1
+rhp hp 0 1
+gcp 0 xota.sinkp hp 0 0
+gcn 0 xota.sinkn hp 0 0
+itcp xota.sinkp 0 dc 0 ac 0
+itcn xota.sinkn 0 dc 0 ac 0
+
+.control
+op
+let gsink = @m.xota.xmns1.msky130_fd_pr__nfet_01v8[gm]
+let iota = -i(vdd)
+set gs = "$&gsink"
+set ota = "$&iota"
+print v(vcm) v(outp) v(outn) v(sump) v(xota.vc) v(xota.vbn) v(xota.sinkp) v(xota.foldp) v(xota.tail) v(ibias) gsink iota
+
+* differential loop, voltage then current injection
+alter vtp acmag = 0.5
+alter vtn acmag = 0.5
+alter vtn acphase = 180
+ac dec 20 10 1g
+let vx = v(lp) - v(ln)
+let ix = (i(vtp) - i(vtn))/2
+let again = (v(outp) - v(outn))/(v(sump) - v(sumn))
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter itp acmag = 1
+alter itn acmag = 1
+alter itn acphase = 180
+ac dec 20 10 1g
+let vx = v(lp) - v(ln)
+let ix = (i(vtp) - i(vtn))/2
+let loop = -1/(1 - 1/(2*(ac1.ix*vx - ac1.vx*ix) + ac1.vx + ix))
+let loopdb = db(loop)
+let loopph = 180/pi*cph(loop)
+meas ac ugf when loopdb=0 fall=1
+meas ac phase find loopph at=ugf
+let pm = 180 + phase
+let ugfm = ugf/1e6
+let gaindb = db(ac1.again[0])
+echo "dc_gain_db = $&gaindb"
+echo "ugf_mhz = $&ugfm"
+echo "pm_deg = $&pm"
+
+* common-mode loop, return ratio of the sinks
+alter itp acmag = 0
+alter itn acmag = 0
+alter @gcp[gain] = $gs
+alter @gcn[gain] = $gs
+alter itcp acmag = 1
+alter itcn acmag = 1
+ac dec 20 10 1g
+let cmloop = -$gs*v(xota.vc)
+let cmdb = db(cmloop)
+let cmph = 180/pi*cph(cmloop)
+meas ac cmugf when cmdb=0 fall=1
+meas ac cmphase find cmph at=cmugf
+let cmpm = 180 + cmphase
+let cmugfm = cmugf/1e6
+let cmdc = cmdb[0]
+echo "cmfb_dc_db = $&cmdc"
+echo "cmfb_ugf_mhz = $&cmugfm"
+echo "cmfb_pm_deg = $&cmpm"
+let otaua = $ota*1e6
+echo "ota_ua = $&otaua"
+.endc
+.end
