@@ -91,8 +91,8 @@ rdcn sumn lp 1e12
 bcm vcset 0 v = v(xota.vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)
 rcm vcset xota.vc 1e9
 
-* common-mode return ratio: the sinks' gm is cancelled by gcp and gcn (ac only) and
-* replaced by the test currents itcp and itcn
+* common-mode loop: it closes inside the block, so its return ratio is taken at the sinks.
+* gcp and gcn cancel the sinks' gm for ac only, and itcp and itcn replace it.
 ehp hpa 0 xota.vc 0 1
 chp hpa hp 1
 rhp hp 0 1

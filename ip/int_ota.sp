@@ -1,10 +1,10 @@
 .subckt int_ota vdda vss pd ibias inp inn outp outn vcm chop p1 p1b p2 p2b
 
 * control inverters
-xmpdi pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic
-xmndi pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ logic
-xmpci chopb chop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic
-xmnci chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ logic
+xmpdi pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter
+xmndi pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter
+xmpci chopb chop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter
+xmnci chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter
 
 * bias input and mirrors
 xmpd ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 ua unit
@@ -18,18 +18,18 @@ xmpbp2 vbpc vbpc pbc vdda sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.
 xmpbp1 pbc vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ triode, sets source headroom
 
 * common-mode reference
-xmpcm vcm ibias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 ua
-xrcm vcm ncm vss sky130_fd_pr__res_high_po w=0.35 l=130
+xmpcm vcm ibias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 ua unit
+xrcm vcm ncm vss sky130_fd_pr__res_high_po w=0.35 l=130  $ about 130 kohm, ir term of vcm
 xmncm ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vgs plus ir puts vcm near mid supply
-xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.9 pf decoupling, vcm is a sampler reference
 
 * power-down clamps
-xmpzd ibias pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
-xmpzp vbpc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
-xmnzn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
-xmnzc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
-xmnzv vc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
-xmnzm ncm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp
+xmpzd ibias pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off-state clamp, leakage only
+xmpzp vbpc pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off-state clamp, leakage only
+xmnzn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off-state clamp, leakage only
+xmnzc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off-state clamp, leakage only
+xmnzv vc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off-state clamp, leakage only
+xmnzm ncm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off-state clamp, leakage only
 
 * input chopper
 xmnip1 inp chopb gp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt for mid-supply conduction
@@ -73,26 +73,26 @@ xmnon2 outni chop outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 xmpon2 outni chopb outp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt for mid-supply conduction
 
 * switched-capacitor common-mode feedback
-xccp outp vc sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xccn outn vc sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp stp sbp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn stn sbn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xmns1t stp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmps1t stp p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmns1b sbp p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmps1b sbp p1b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmns2t stn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmps2t stn p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmns2b sbn p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmps2b sbn p1b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmns3t stp p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmps3t stp p2b outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmns3b sbp p2 vc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmps3b sbp p2b vc vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmns4t stn p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmps4t stn p2b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmns4b sbn p2 vc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
-xmps4b sbn p2b vc vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small switch
+xccp outp vc sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ one 25 ff unit
+xccn outn vc sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ one 25 ff unit
+xcsp stp sbp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ one 25 ff unit
+xcsn stn sbn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4  $ one 25 ff unit
+xmns1t stp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmps1t stp p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmns1b sbp p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmps1b sbp p1b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmns2t stn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmps2t stn p1b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmns2b sbn p1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmps2b sbn p1b vbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmns3t stp p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmps3t stp p2b outp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmns3b sbp p2 vc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmps3b sbp p2b vc vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmns4t stn p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmps4t stn p2b outn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmns4b sbn p2 vc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
+xmps4b sbn p2b vc vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ refresh switch, lvt for mid-supply levels
 
 * wire loads, estimated until drawn
 cw1 gp vss 2f
