@@ -30,7 +30,7 @@ xmlbn qbo qb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 
 .control
 save v(clk) v(q) v(qb) v(dif) v(vdda) i(vdd)
-tran 0.2n 21.5u
+tran 0.05n 21.5u 0 0.05n
 let half = v(vdda)[0]/2
 set hv = "$&half"
 meas tran tclk1 when v(clk)=$hv rise=2

@@ -58,12 +58,14 @@ The comparator testbench clocks it at 2 MHz through 1 kΩ, drives the inputs thr
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| t_decide_ns | 1.53 | 3.21 | not measured, wrong decision |
-| ok | 1 | 1 | 0 |
-| vos_mv (nominal) | -0.98 | -0.23 | 0.52 |
-| comparator_ua at 2 MHz | 0.13 | 0.11 | 0.33 |
+| t_decide_ns | 1.66 | 3.23 | 1.16 |
+| ok | 1 | 1 | 1 |
+| vos_mv (nominal) | -0.23 | -0.23 | -0.23 |
+| comparator_ua at 2 MHz | 0.13 | 0.11 | 0.31 |
 
-With 20 mismatch samples at tt, vos_mv had a standard deviation of 5.6 mV (mean 0.3 mV). Thirteen of those runs printed every figure. In the other seven a ±0.5 mV step did not cross the offset, so the decision-time measure found nothing and signoff voided the run.
+The nominal vos_mv is the ramp's step, not an offset. The transient runs with a 50 ps step limit because the ±0.5 mV decisions depend on it (see below).
+
+With 20 mismatch samples at tt, vos_mv had a standard deviation of 5.6 mV (mean 0.4 mV, largest 11 mV). No sample decided both ±0.5 mV strobes correctly, which is expected with an offset of several millivolts. In 9 of them one strobe never moved q, so the decision-time measure found nothing and signoff voided the run, although vos_mv was still printed in its log.
 
 ## Design failures
 
@@ -75,6 +77,6 @@ In the ota testbench at tt, a 1 TΩ dc path at vc let the operating point settle
 
 In the ota testbench at ff, the comparator's NAND latch came out of the operating point at its metastable midpoint and drew about 100 µA from the OTA's supply. The comparator load was given its own supply source in the testbench.
 
-In the comparator testbench at tt, with the NAND latch driven directly from the StrongARM outputs, the latch's state loaded the two outputs unequally. The ramp then read -7.7 mV without mismatch, and after a negative decision the comparator kept deciding negative at +0.5 mV. Two inverters per side now isolate the latch, and the tail was made weaker. tt and ss then decided ±0.5 mV correctly.
+In the comparator testbench at tt, with the NAND latch driven directly from the StrongARM outputs, the ramp read -7.7 mV without mismatch. A copy of the deck in plain ngspice with a 0.1 ns step showed the cause. After one negative decision the comparator kept deciding negative at +0.5 mV, which points to the latch's state loading the two outputs unequally. Two inverters per side now isolate the latch, and the tail was made weaker. The same copy then decided every ±0.5 mV strobe correctly.
 
-In the comparator testbench at ff, each ±0.5 mV strobe still gives the opposite of the input (q low after +0.5 mV, high after -0.5 mV), while the ramp reads 0.52 mV. This is open.
+In the comparator testbench at ff with a 0.2 ns time step, each ±0.5 mV strobe gave the opposite of the input (q low after +0.5 mV, high after -0.5 mV). The same deck with a 50 ps step decided both correctly. Regeneration from 1 mV takes about 1 ns, so the coarser step added an error larger than the input. The testbench now limits the step to 50 ps, and tt, ss and ff decide correctly.
