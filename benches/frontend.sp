@@ -21,9 +21,17 @@ xota iotas iotas vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 vrc rc 0 0.06
 xrc rc 0 0 sky130_fd_pr__res_high_po w=1.41 l=112
 
-* the final values are read at 75 to 80 us, well after the slowest corner settles
+* the final values are read at 75 to 80 us, well after the slowest corner settles and the start-up
+* timer has cut the start-up off
 .control
-save v(vs) v(v1) v(vref) v(vgp) i(vdd) i(vrc) i(vsa) i(vso)
+save v(vs) v(v1) v(vref) v(vgp) v(xcore.en) i(vdd) i(vrc) i(vsa) i(vso)
+* start-up currents, from vdda and out of iamp
+save @m.xcore.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmsp.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xmsv.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmsk.msky130_fd_pr__nfet_01v8[id]
+save @m.xcore.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmtr.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xmrd.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmli.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xmlg.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmrg.msky130_fd_pr__pfet_01v8[id]
+save @m.xcore.xmpl.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmrp.msky130_fd_pr__pfet_01v8[id]
 tran 10n 80u 0 20n
 meas tran pd_idd avg i(vdd) from=2u to=4.5u
 meas tran vs_end avg v(vs) from=75u to=80u
@@ -33,6 +41,14 @@ meas tran idd_end avg i(vdd) from=75u to=80u
 meas tran irc avg i(vrc) from=75u to=80u
 meas tran isa avg i(vsa) from=75u to=80u
 meas tran iso avg i(vso) from=75u to=80u
+let ichain = abs(@m.xcore.xmsc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmsk.msky130_fd_pr__nfet_01v8[id])
+let ilift = abs(@m.xcore.xmsp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmsv.msky130_fd_pr__pfet_01v8[id])
+let itimer = abs(@m.xcore.xmtp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmtr.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmrd.msky130_fd_pr__pfet_01v8[id])
+let ilatch = abs(@m.xcore.xmli.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmlg.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmrg.msky130_fd_pr__pfet_01v8[id])
+let ipd = abs(@m.xcore.xmpl.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmrp.msky130_fd_pr__pfet_01v8[id])
+let istart = ichain + ilift + itimer + ilatch + ipd
+meas tran istart_end avg istart from=75u to=80u
+meas tran t_trip when v(xcore.en)=0.9 fall=1
 let settle_err = abs(v(vs) - vs_end)
 meas tran t_settle when settle_err=25u cross=last
 let dvgs_mv = vs_end*1e3
@@ -45,6 +61,8 @@ let pd_na = -pd_idd*1e9
 let iamp_ua = isa*1e6
 let iota_ua = iso*1e6
 let settle_us = (t_settle - 5u)*1e6
-print dvgs_mv vgs1_v vref_v mu_dc i_branch_ua idd_ua iamp_ua iota_ua settle_us pd_na
+let startup_na = istart_end*1e9
+let trip_us = (t_trip - 5u)*1e6
+print dvgs_mv vgs1_v vref_v mu_dc i_branch_ua idd_ua iamp_ua iota_ua settle_us pd_na startup_na trip_us
 .endc
 .end

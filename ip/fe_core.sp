@@ -36,13 +36,14 @@ xmnoc iota nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 * start-up
 * a weak chain gated by vref feeds the diode armed while the replica carries no current. armed mirrors a
 * kick into iamp, which biases the op amp, and through liftg a lift into v1, which the op amp answers by
-* pulling vgp down. once vref rises, xmsd takes the chain current and both paths turn off. if the core
-* ever stops, vref falls and the start-up comes back, so the zero-current state cannot hold.
-* the chain draws 10 to 190 na through xmsd in normal operation.
+* pulling vgp down. once vref rises, xmsd takes the chain current and both paths fade out, and they
+* come back if the core dips. the timer below then cuts the chain for good.
 xmsc arm0 pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsa arm1 vref arm0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsb armed vref arm1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* trips with vref about 70 to 110 mv below vgs1
+xmsx arm2 enb arm0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* w=0.5 because the w=0.42, l=20 pmos bin has a negative pclm at ss
+xmsa arm1 vref arm2 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsb armed vref arm1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* takes the chain with vref about 70 to 110 mv below vgs1
 xmsd armed vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsn armed armed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * kick of six times the chain current
@@ -51,6 +52,33 @@ xmsk iamp armed vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58
 xmsm liftg armed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp liftg liftg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsv v1 liftg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cut-off timer
+* en is precharged in power-down and discharged by a copy of the core's bias current. rch recharges it
+* while the chain is armed or while vs overshoots, so en reaches the latch's threshold only after the
+* core has run near its operating point for several microseconds.
+xmtp en pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 0.1 ua at tt
+xmtd en nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* smaller lets the timer run out in the dip after a cold overshoot
+xct en vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmrd rch rch vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtr en rch vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmra rch armed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* overshoot sense, on with vs above about 0.4 v
+xmrv rch en over vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmro over vs vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* latch
+* once en falls, enb cuts the chain and holds armed at vss, en holds liftg and rch at vdda, and xmlh
+* holds en low with no pull-up left against it.
+xmli enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmln enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* weak, so the precharge wins in power-down
+xmlh en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlx armed enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlg liftg en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrg rch en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * power-down
 xmpi pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -62,6 +90,7 @@ xmdr vref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xmdb nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmda armed pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpl liftg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrp rch pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads, estimated until drawn
 cw1 v1 vss 5f
@@ -77,4 +106,9 @@ cw10 arm0 vss 1f
 cw11 liftg vss 1f
 cw12 pdb vss 3f
 cw13 arm1 vss 1f
+cw14 arm2 vss 1f
+cw15 en vss 2f
+cw16 enb vss 2f
+cw17 rch vss 1f
+cw18 over vss 1f
 .ends fe_core
