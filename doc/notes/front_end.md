@@ -19,13 +19,17 @@ The area of the input pair is set by the v2 pole rather than by the offset alone
 
 ## Start-up and power-down
 
-The loop has a valid zero-current state, so fe_core carries a start-up that stays armed whenever the replica is dark. A chain of two long pfet_01v8 devices with their gates on vref feeds the diode armed (150 to 420 nA with vref at 0). armed mirrors a kick of six times that current out of iamp, which biases the op amp, and through the diode liftg a lift of eight times that current into v1. The op amp reads the lift as v1 above v2 and pulls vgp down until the core runs. Once vref rises past the trip point, an nfet_01v8_lvt device on vref takes the whole chain current and armed falls to vss, so the kick and the lift stop. With the start-up alone swept over vref (armed at a tenth of its level), the trip point is 0.36 V at tt, 0.40 V at ss and 0.32 V at ff, and between 67 and 108 mV below VGS1 at the corners and the supply crossings. The chain keeps drawing its residual current (10 to 190 nA, depending on the corner) through that device. If the core ever stops, vref falls and the start-up returns. The start-up never pulls vgp directly.
+The loop has a valid zero-current state, so fe_core carries a start-up that acts whenever the replica is dark. A chain of two long pfet_01v8 devices with their gates on vref feeds the diode armed (150 to 420 nA with vref at 0 in the first pass). armed mirrors a kick of six times that current out of iamp, which biases the op amp, and through the diode liftg a lift of eight times that current into v1. The op amp reads the lift as v1 above v2 and pulls vgp down until the core runs. Once vref rises past the trip point, an nfet_01v8_lvt device on vref takes the whole chain current and armed falls to vss, so the kick and the lift stop. The trip point lay 67 to 108 mV below VGS1 at the corners and the supply crossings when the start-up alone was swept over vref in the first pass, with W = 0.42 um chain devices. The chain devices are now W = 0.5 um (see the design failures), and the sweep was not repeated. If the core dips, vref falls and the chain acts again. The start-up never pulls vgp directly.
 
-With pd high, the chain is cut by a series PMOS on pd, armed and the bias diode gate are pulled to vss, vgp, liftg and the op amp's load gate and bias gate are pulled to vdda, the op amp's tail gate and second-stage gate are pulled to vss, and v1, v2 and vref are pulled to vss. Each block has its own pd inverter.
+A timer then removes the start-up for good. The node en is precharged to vdda while pd is high, and after the release it is discharged by xmtd, a copy of the core's bias current (about 0.1 uA at tt), into a 0.8 pF cap_mim_m3_1 unit. A PMOS mirror (rch) recharges en while armed is high and while vs overshoots above about 0.4 V (an nfet_01v8_lvt device with its gate on vs). en therefore falls only after the core has run near its operating point for several microseconds. When en crosses the inverter's threshold, the latch turns over. enb then opens the chain at a series PMOS and holds armed at vss, en holds liftg and rch at vdda, and a weak NMOS on enb holds en at vss. Every start-up path then ends at a gate on a rail, and nothing pulls up against the hold. The latch is reset only by pd, so a core that stopped after the trip would stay off until the next power-down.
+
+The start-up's residual current (startup_na) is the sum of the drain currents of the start-up devices that connect to vdda, plus the kick's current out of iamp, averaged from 75 to 80 us in the frontend bench. trip_us is the time at which en falls through 0.9 V, counted from pd falling.
+
+With pd high, the chain is cut by a series PMOS on pd, armed and the bias diode gate are pulled to vss, en is precharged to vdda, vgp, liftg, rch and the op amp's load gate and bias gate are pulled to vdda, the op amp's tail gate and second-stage gate are pulled to vss, and v1, v2 and vref are pulled to vss. Each block has its own pd inverter.
 
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim` at each corner. vs is loaded by 150 fF (stand-in for the sampler's input arrays), vref by 1 pF, and iota by a pfet_01v8 diode standing in for the OTA's bias input. The frontend bench reads its final values 75 to 80 us after the start of the run (70 us after pd falls), and settle_us is the last time v(vs) leaves a 25 uV band around that value, counted from pd falling. The offset bench takes v2 - v1 45 to 50 us after the release.
+Schematic with estimated wire loads, from `signoff sim` at each corner. vs is loaded by 150 fF (stand-in for the sampler's input arrays), vref by 1 pF, and iota by a pfet_01v8 diode standing in for the OTA's bias input. The frontend bench reads its final values 75 to 80 us after the start of the run (70 us after pd falls), and settle_us is the last time v(vs) leaves a 25 uV band around that value, counted from pd falling. The offset bench takes v2 - v1 45 to 50 us after the release. The loop bench's operating point is seeded with the latch turned over (en at vss).
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -34,43 +38,60 @@ Schematic with estimated wire loads, from `signoff sim` at each corner. vs is lo
 | vref_v | 0.449 | 0.507 | 0.388 | frontend |
 | mu_dc | 0.434 | 0.317 | 0.597 | frontend |
 | i_branch_ua | 2.49 | 1.86 | 3.35 | frontend |
-| idd_ua (whole bench) | 10.70 | 8.24 | 14.09 | frontend |
+| idd_ua (whole bench) | 10.63 | 8.23 | 13.90 | frontend |
 | iamp_ua | 0.446 | 0.370 | 0.548 | frontend |
 | iota_ua | 1.34 | 1.11 | 1.64 | frontend |
-| settle_us | 18.7 | 23.7 | 15.8 | frontend |
-| pd_na | 0.53 | 0.03 | 62.5 | frontend |
-| pm_deg | 79.7 | 82.5 | 76.9 | loop |
-| ugf_mhz | 0.189 | 0.174 | 0.210 | loop |
-| v2_pole_mhz | 0.656 | 0.563 | 0.780 | loop |
-| rhp_zero_mhz | 1.93 | 1.58 | 2.37 | loop |
+| settle_us | 20.0 | 26.4 | 16.5 | frontend |
+| trip_us | 15.3 | 20.4 | 12.3 | frontend |
+| startup_na | 0.025 | 0.007 | 3.90 | frontend |
+| pd_na | 0.56 | 0.04 | 65.7 | frontend |
+| pm_deg | 79.5 | 82.3 | 76.6 | loop |
+| ugf_mhz | 0.189 | 0.174 | 0.211 | loop |
+| v2_pole_mhz | 0.656 | 0.563 | 0.781 | loop |
+| rhp_zero_mhz | 1.93 | 1.58 | 2.38 | loop |
 | dc_gain_db (loop gain at 100 Hz) | 67.6 | 66.6 | 68.6 | loop |
-| vos_mv sigma, 30 samples | 0.382 | 0.383 | 0.418 | offset |
-| vos_mv sigma, 100 samples | 0.323 | | | offset |
+| pair_vds_mv | 373 | 214 | 312 | loop |
+| tail_vds_mv | 49.3 | 57.4 | 38.7 | loop |
+| vos_mv sigma, 30 samples | 0.374 | | | offset |
 
-The mean of vos_mv is -1.53 mV at ss, 0.44 mV at tt and 2.01 mV at ff (30, 100 and 30 samples). It is the systematic offset of the first stage, whose output must sit at the second stage's VGS while the load diode sits at vdda less the load's VSG. It moves with corner and temperature.
+The mean of vos_mv over the same 30 samples is 0.46 mV, and every sample started (v1 between 0.446 and 0.452 V at 45 to 50 us). In the previous pass, with the same op amp, the 30-sample sigma was 0.383 mV at ss and 0.418 mV at ff, and the mean was -1.53 mV at ss and 2.01 mV at ff. The mean is the systematic offset of the first stage, whose output must sit at the second stage's VGS while the load diode sits at vdda less the load's VSG. It moves with corner and temperature.
 
 The crossings were run on the loop and frontend benches with `--at`.
 
-| case | pm_deg | ugf_mhz | v2_pole_mhz | dvgs_mv | settle_us | pd_na |
-|---|---|---|---|---|---|---|
-| ff, 1.62 V, 80 C | 77.2 | 0.202 | 0.775 | 75.45 | 23.0 | 33.2 |
-| ss, 1.98 V, -20 C | 82.1 | 0.184 | 0.569 | 55.66 | 23.2 | 0.06 |
-| tt, 1.8 V, -20 C | 79.6 | 0.215 | 0.665 | 54.98 | 24.4 | 0.05 |
-| tt, 1.8 V, 80 C | 80.0 | 0.167 | 0.636 | 76.21 | 21.8 | 8.1 |
+| case | pm_deg | ugf_mhz | v2_pole_mhz | dvgs_mv | settle_us | trip_us | startup_na | pd_na |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 80 C | 76.9 | 0.203 | 0.776 | 75.45 | 22.8 | 17.8 | 2.82 | 35.5 |
+| ss, 1.98 V, -20 C | 81.9 | 0.185 | 0.569 | 55.66 | 27.8 | 23.5 | 0.008 | 0.08 |
+| tt, 1.8 V, -20 C | 79.4 | 0.216 | 0.665 | 54.98 | 26.2 | 21.8 | 0.007 | 0.07 |
+| tt, 1.8 V, 80 C | 79.8 | 0.167 | 0.637 | 76.21 | 22.5 | 17.4 | 0.54 | 8.6 |
 
-Headroom of the op amp at its operating point (loop bench): the tail sits at 0.096 to 0.104 V in every case above, and the voltage across the pair (d1 less the tail) is smallest at ss and 1.62 V, where it is 0.247 V.
+At both cold crossings the core overshoots on its first rise (vs reaches 17 to 20 times its final value) and then dips to 2 to 4 % of its current before the chain brings it back. In that interval en falls to 1.24 V at tt, 1.8 V and -20 C, 0.34 V above the inverter's threshold, and then recharges (scratch copy of the frontend bench with en and vs written out).
 
-At tt, fe_core draws 7.99 uA from vdda and fe_amp 1.37 uA (including the 0.45 uA it sends into iamp), and the iota stand-in 1.34 uA (scratch operating point with separate supplies, tt, ss and ff gave 5.97, 1.17, 1.11 uA and 10.79, 1.65, 1.64 uA).
+### Op amp headroom
+
+The loop bench prints the op amp's headroom at its operating point as the drain-source voltage in excess of BSIM4's saturation voltage: pair_vds_mv for the smaller of the two input devices, tail_vds_mv for the tail. At ss, -20 C and 1.62 V:
+
+| device | vds (V) | vdsat (V) | margin (mV) |
+|---|---|---|---|
+| xm1 (input on v1, diode side) | 0.247 | 0.033 | 214 |
+| xm2 (input on v2) | 0.466 | 0.033 | 433 |
+| xmt (tail) | 0.100 | 0.043 | 57 |
+
+Over every case in the two tables above, the pair's margin is 214 to 430 mV and the tail's is 37 to 60 mV, with the tail at 0.096 to 0.104 V. BSIM4's vdsat in weak inversion is 33 to 62 mV here, while a weakly inverted device's current flattens only after about 4 kT/q (90 to 120 mV over the temperature range), so the tail works at the edge of saturation.
+
+At tt, the whole frontend bench draws 10.63 uA, 70 nA less than in the previous pass, because the chain no longer carries its residual current. The per-block split at tt (fe_core 7.99 uA, fe_amp 1.37 uA including the 0.45 uA it sends into iamp, the iota stand-in 1.34 uA) was taken in the previous pass from a scratch operating point with separate supplies, and was not rerun.
 
 MN1's inversion coefficient, estimated in the first cut from gm/Id and the slope factor of a deep weak-inversion sweep, is about 0.10 at tt and at ss, -20 C. Each MN2 unit runs at one eighth of that density. The sensing devices are unchanged since.
 
 ## Open points
 
-- The op amp's systematic offset spans -1.5 to 2.0 mV over the corners and about 1.4 mV from -20 to 80 C at tt. The trim takes its linear part, and the model should carry the rest.
+- The latch is reset only by pd. A core that stopped after the trip, for example on a supply glitch, would stay off until the next power-down. A supply ramp with pd held low was not run, so the latch's state at power-on is not known, and pd must be high while vdda comes up.
+- The timer's margin is smallest at tt, 1.8 V and -20 C, where en falls to 1.24 V during the overshoot. The trip time (12 to 24 us) and the margin follow the 0.8 pF capacitor and the 0.1 uA copy. Mismatch was run on the offset bench only (30 samples at tt, all started).
+- The op amp's tail has 37 to 60 mV of margin over BSIM4's vdsat, below the usual 4 kT/q for a weakly inverted device.
+- The op amp's systematic offset spans -1.5 to 2.0 mV over the corners and about 1.4 mV from -20 to 80 C at tt (previous pass). The trim takes its linear part, and the model should carry the rest.
 - fe_amp draws 1.37 uA at tt against the plan's 1 uA, and iota is 1.34 uA against about 1 uA.
-- The ff offset sigma over 30 samples (0.418 mV) is the closest to the 0.5 mV limit. 100 samples were run at tt only.
-- The input pair is now nfet_01v8_lvt, which the front end's layout must follow.
-- Power-down leakage at ff and 80 C is 62.5 nA. The specification's limit applies at tt only.
+- The input pair is nfet_01v8_lvt, which the front end's layout must follow.
+- Power-down leakage at ff and 80 C is 65.7 nA, and the start-up's leakage there is 3.9 nA. The specification's power-down limit applies at tt only.
 
 ## Design failures
 
@@ -83,3 +104,8 @@ MN1's inversion coefficient, estimated in the first cut from gm/Id and the slope
 - A 1200 um2 NMOS pair with three MIM units (loop, tt): the v2 pole fell to 0.53 MHz with the crossover at 0.32 MHz, and the phase margin was 40 degrees. The pair is now 700 um2, the Miller capacitor has four units, and the tail is smaller.
 - A stacked load of W = 4 um units at about 0.5 uA a side (frontend, ss): d1 sat at 0.16 V, 0.08 V above the tail, and vos was -3.7 mV. Wider units at less current fixed it.
 - The offset deck first used a DC operating point, which found the zero-current state at ff (v(vs) = 0.15 uV). It takes the operating point from a start-up transient.
+- A latch tripped directly by vref (an nfet_01v8_lvt device against a weak PMOS keeper), with the kick and the lift from long devices gated by the latch (frontend, tt, and tt at -20 C): the op amp wound up while the lift held v1, the core overshot to 15 to 20 times its current, and once the latch had cut the start-up the core fell to 2 to 4 % and crept back. settle_us was 37.8 at tt, 47 at tt and -20 C and 59 at ss and 1.98 V. The chain that acts again on a dip was kept, and a timer now cuts it off after the core has settled.
+- The same latch at ss (frontend): the transient aborted at 5.1 us with a time step too small, and en had been pulled from 1.62 to 1.34 V by the gate of a W = 0.42, L = 20 um kick device. Both the pfet_01v8 and the nfet_01v8 of that size fail BSIM4's parameter check at ss (negative Pclm), which signoff's start-up file turns off. With W = 0.5 um the run completed. The chain's two long PMOS devices are now W = 0.5 um as well.
+- A start-up that sinks current from vgp directly, with or without a kick (frontend, tt): the core no longer overshot, but with the op amp biased only by the core it hung near 5 % of its current for tens of microseconds, and settle_us was 55 to 72 at tt.
+- The timer without the overshoot sense (frontend, tt at -20 C and ss at 1.98 V): the copy of the overshooting core current emptied en within a microsecond or two, the latch cut the start-up before the dip, and settle_us was 48 and 59. The vs sense now recharges en during an overshoot. A 0.4 pF timer capacitor tripped in the dip at tt and -20 C (settle_us 48.5), so the capacitor is 0.8 pF.
+- Half the kick (frontend, all seven cases): the overshoot at tt and -20 C fell from 17 to 4 times, but settle_us at ss rose from 27.9 to 39.1. The kick stays at six times the chain current.
