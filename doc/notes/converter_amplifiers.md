@@ -39,9 +39,36 @@ The differential loop is broken at the outputs by a pair of Tian probes driven i
 
 The supply current includes the bias diode and follows the testbench's resistor-fed reference, which gives more current at higher supply.
 
-Settling was not simulated in transient. The ss loop gain crosses at 7.8 MHz with 81° of margin, which corresponds to a closed-loop time constant near 20 ns against the 30 ns needed for 0.1 % in 200 ns. The output swing was not swept either. The operating point leaves the sink and source devices about 0.13 V to 0.2 V of headroom, and the cascodes' limits sit well beyond ±0.15 V around vcm at all three corners.
+The output swing was not swept in this testbench. The operating point leaves the sink and source devices about 0.13 V to 0.2 V of headroom, and the cascodes' limits sit well beyond ±0.15 V around vcm at all three corners. vcm itself was 0.874 V at tt and 0.866 V at ff. It does not track vdda/2, so the slow corner at 1.62 V leaves the least headroom above the outputs.
 
-The output common mode in the testbench's operating point was 1.1 mV below vcm at tt and 8.2 mV above it at ff, which is outside the 5 mV allowed at the first counted edge. vcm itself was 0.874 V at tt and 0.866 V at ff. It does not track vdda/2, so the slow corner at 1.62 V leaves the least headroom above the outputs.
+The operating point of this testbench does not give the output common mode. Its 1 GΩ path at vc competes with picoampere leakage at that node (see Design failures), so the common mode is taken from the settling testbench instead.
+
+### Settling testbench
+
+The settling testbench runs int_ota with clkgen and the sampler at 2 MHz, so the capacitors, switches and phases are the channel's own and the CMFB is clocked as in a conversion. The comparator loads the outputs and is strobed by clkgen, and the bias comes from the same kit NMOS mirror as in the ota testbench. b is held high from a source, vs sits at 0 V behind 22 kΩ and vref is driven through 10 kΩ. With vs at zero each transfer moves the differential output by 2C·vref/Cint, or vref/4.
+
+pd is released at 0.5 µs and run rises at 1.1 µs with rst high, so the CMFB is clocked for 22 cycles with Cint shorted. From 12.1 µs rst is released for one cycle in every two, so every transfer starts from the reset state. vref is changed only in the phase 2 of a reset cycle. The steps are 125, 250, 300, 350 and 172 mV. The last one bounds the largest step of a conversion, the feedback transfer at vref = 0.5 V plus an input transfer of 6C·vs/Cint at vs = 63 mV taken with the same sign.
+
+| figure | definition |
+|---|---|
+| settle_ns | for the 172 mV step, time from the p2 edge to the last exit from a band of 0.1 % of the step around the output 1 ns before p2 falls |
+| swing_mv | largest step that settles in 200 ns together with every smaller step (the testbench applies at most 350 mV) |
+| vocm_mv | (outp + outn)/2 − vcm at the clkg edge after the last transfer, the point that corresponds to the first counted edge |
+| vocm_reset_mv | the same at the clkg edge that starts the first transfer, after 22 reset cycles |
+| ota_ua | int_ota supply current averaged over the transfers |
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settle_ns | 114.0 | 168.0 | 90.5 |
+| settling of the 125, 250, 300, 350 mV steps (ns) | 113.0, 117.1, 119.2, 121.5 | 165.8, 172.1, 174.0, 177.0 | 90.1, 92.0, 93.5, 95.2 |
+| swing_mv | 350.0 | 349.9 | 350.0 |
+| vocm_mv | 2.09 | 2.48 | 2.43 |
+| vocm_reset_mv | 1.69 | 1.47 | 2.29 |
+| ota_ua | 11.0 | 8.6 | 13.4 |
+
+Every step up to 350 mV settles within the 200 ns allowed at ss, with about 30 ns to spare for the conversion's largest step. The settled value is read 1 ns before p2 falls, about 230 ns after the p2 edge at ss. In a copy of the testbench at ss with the waveforms saved, the output 200 ns after the p2 edge was within 29 µV (0.017 %) of that value for the 172 mV step.
+
+The output common mode at the end of phase 2 stays within 2.5 mV of vcm at every corner, inside the 5 mV allowed at the first counted edge. Most of it is the difference between the gate voltage that the sinks need and vbn, which the refresh copies. In copies of the testbench with the waveforms saved, vc − vbn was 1.4 mV at tt, 0.47 mV at ss and 2.26 mV at ff. The same tt waveforms show the common mode about 12 mV above vcm in phase 1, because the refresh switches inject charge into vc as p2 opens, and back within 2 mV by the end of phase 2. Only the comparator uses the outputs in phase 1, and it reads their difference. The top plates return to vcm at every phase 1 and lift it by about 1 mV, which decays with a time constant of about 150 ns (130 kΩ and the diode against 0.9 pF), so about 0.5 mV remains when phase 1 ends.
 
 ## Comparator
 
@@ -58,14 +85,16 @@ The comparator testbench clocks it at 2 MHz through 1 kΩ, drives the inputs thr
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| t_decide_ns | 1.66 | 3.23 | 1.16 |
+| t_decide_ns | 1.65 | 3.22 | 1.14 |
 | ok | 1 | 1 | 1 |
-| vos_mv (nominal) | -0.23 | -0.23 | -0.23 |
+| vos_mv (nominal) | −0.23 | −0.23 | −0.23 |
 | comparator_ua at 2 MHz | 0.13 | 0.11 | 0.31 |
 
-The nominal vos_mv is the ramp's step, not an offset. The transient runs with a 50 ps step limit because the ±0.5 mV decisions depend on it (see below).
+The figures are from runs with gear integration. The nominal vos_mv is the ramp's step, not an offset. The transient runs with a 50 ps step limit because the ±0.5 mV decisions depend on it (see below).
 
 With 20 mismatch samples at tt, vos_mv had a standard deviation of 5.6 mV (mean 0.4 mV, largest 11 mV). No sample decided both ±0.5 mV strobes correctly, which is expected with an offset of several millivolts. In 9 of them one strobe never moved q, so the decision-time measure found nothing and signoff voided the run, although vos_mv was still printed in its log.
+
+In the settling testbench the integrator sits in reset at every strobe, and the netlist is exactly symmetric, so the comparator sees no difference at all. The StrongARM outputs then stay at the metastable point (about 0.92 V at tt) for the whole strobe and draw about 32 µA, while the SR latch holds its state. Any offset or noise resolves this in a real circuit. A simulation of the channel can show the same current in the reset cycles of the settle.
 
 ## Design failures
 
@@ -80,3 +109,7 @@ In the ota testbench at ff, the comparator's NAND latch came out of the operatin
 In the comparator testbench at tt, with the NAND latch driven directly from the StrongARM outputs, the ramp read -7.7 mV without mismatch. A copy of the deck in plain ngspice with a 0.1 ns step showed the cause. After one negative decision the comparator kept deciding negative at +0.5 mV, which points to the latch's state loading the two outputs unequally. Two inverters per side now isolate the latch, and the tail was made weaker. The same copy then decided every ±0.5 mV strobe correctly.
 
 In the comparator testbench at ff with a 0.2 ns time step, each ±0.5 mV strobe gave the opposite of the input (q low after +0.5 mV, high after -0.5 mV). The same deck with a 50 ps step decided both correctly. Regeneration from 1 mV takes about 1 ns, so the coarser step added an error larger than the input. The testbench now limits the step to 50 ps, and tt, ss and ff decide correctly.
+
+In the ota testbench at ff the operating point put the output common mode 8.2 mV above vcm, outside the 5 mV allowed. The error came from the testbench. The 1 GΩ path that sets vc in the operating point carried 6 pA against the leakage of the off power-down clamp at vc (80 °C), which moved vc by 6 mV. Without that clamp in a copy of the deck the same operating point gave −1.3 mV. The settling testbench, with the CMFB clocked at 2 MHz, gives 2.4 mV at ff and 2.5 mV at ss, so the circuit was not changed.
+
+In the first version of the settling testbench (tt) vref stepped in phase 1. The arrays on vref then coupled about 9C times the step into vcm through their top plates, which lifted vcm by up to 39 mV and moved the output common mode to 10 mV above vcm over the following cycles. vref now steps in the phase 2 of a reset cycle, when the top plates sit on the summing nodes, which the OTA holds.
