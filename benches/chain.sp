@@ -7,7 +7,7 @@ vpd pd_src 0 pwl(0 0 0.1u 0 0.105u {vccd} 2.1u {vccd} 2.105u 0)
 rpd pd_src pd 1k
 
 .control
-save v(clkg) v(rst) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd) i(vdda) i(vccd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
+save v(clkg) v(rst) v(chop) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd) i(vdda) i(vccd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
 tran 2n 100.4u
 let half = v(vccd)[0] / 2
 
@@ -18,6 +18,9 @@ let mu_dc = 3 * v(vs)[0] / v(vref)[0]
 meas tran t_release when v(rst)=half fall=1
 meas tran t_done when v(done)=half rise=1
 meas tran t_first when v(clkg)=half rise=1 td=$&t_release
+meas tran t_chop when v(chop)=half rise=1
+let chop_cycle = (t_chop - t_release) / 500e-9
+print chop_cycle
 meas tran outp_first find v(outp) at=$&t_first
 meas tran outn_first find v(outn) at=$&t_first
 meas tran vcm_first find v(vcm) at=$&t_first

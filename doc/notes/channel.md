@@ -1,0 +1,16 @@
+# Channel integration
+
+## Changes from the architecture
+
+The front-end op amp has an nfet_01v8_lvt input pair, not a pfet_01v8_lvt one. At ff, 80 °C the PMOS pair's common source fell to 0.57 V, so no NMOS load diode fitted under it with a low enough gm/Id to keep the load's share of the offset small (frontend and offset benches, ff). The NMOS pair's common source follows VGS1 about 0.1 V above vss at every corner, and its mismatch coefficient is half the PMOS one.
+
+fe_core has two bias outputs, iamp for the op amp and iota for the integrator OTA, in place of one ibias port. Each is an NMOS mirror drain that sinks the current of a PMOS diode in the block it biases, so a single port could not serve two blocks.
+
+The inversion window of 0.02 to 0.1 holds for MN1 alone. With an 8:1 density ratio MN2's units run at one eighth of MN1's inversion coefficient, so both devices cannot sit inside one window. MN1 is at about 0.1 at tt and ss.
+
+## Design failures
+
+- The whole-channel count missed by 2.8 counts at tt (chain, tt). The comparator's latch reversed its decision about 3 ns after regenerating, with its outputs overshooting vdda, so the integrator ran to 0.25 V before a correct decision. The fault was trapezoidal integration on the latch's stiff nodes: with `method=gear`, set for every simulation in the sign-off configuration, all decisions in the density bench at tt were right, and the comparator alone decided correctly in either mode.
+- The XSPICE bridges of the cosimulated logic cut ngspice's truncation tolerance to 1, which tripled the time points and took the chain over 10 minutes at tt. The bridges pass only clock-edge events, so the chain and idle benches restore the usual tolerance with `.option xtrtol=7`.
+- An operating point taken after the transient, to read μ, broke the d_cosim instance (ngspice warned of mismatched input counts, and sign-off voids such a run). The chain bench now starts with power-down low, so its initial operating point gives μ, and asserts power-down at 0.1 µs before the release at 2.1 µs.
+- The density bench first read vref at the crossing of the bottom-plate edge and found a 0.3 % dependence on b. That reading sat on the feedthrough of the opening switch. The charge is frozen when the top-plate switch opens, one gate delay earlier, so every end-of-phase sample is now read 5 ns before the bottom-plate edge.
