@@ -28,7 +28,8 @@ vvref vref_source 0 0.5
 rvref vref_source vref 10k
 
 * ota stand-ins, a vcm output and a virtual ground held by 10 pF
-vvcm vcm_source 0 {vdd/2}
+* vcm sits at 0.95 V, the channel's level at tt and at ss, where the top-plate nmos is nearly off
+vvcm vcm_source 0 0.95
 rvcm vcm_source vcm 1k
 csump sump vcm_source 10p
 csumn sumn vcm_source 10p
@@ -42,7 +43,7 @@ cstb stb 0 10f
 cclock_tree clkg 0 150f
 
 .control
-save v(p1) v(p2) v(b) v(sump) v(sumn) v(vs_source) v(vref_source)
+save v(p1) v(p2) v(b) v(sump) v(sumn) v(vcm) v(vs_source) v(vref_source) v(xsampler.top_p) v(xsampler.top_n)
 + v(xsampler.input_p) v(xsampler.input_n) v(xsampler.five_p) v(xsampler.four_p) v(xsampler.five_n) v(xsampler.four_n)
 
 * both figures sit at microvolts, so tolerances are tightened well below the defaults
@@ -68,6 +69,14 @@ meas tran fp find v(xsampler.five_p) at=$&t > /dev/null
 meas tran rp find v(xsampler.four_p) at=$&t > /dev/null
 meas tran fn find v(xsampler.five_n) at=$&t > /dev/null
 meas tran rn find v(xsampler.four_n) at=$&t > /dev/null
+* top plates are read as differences, because .meas results of a 0.95 V node came in 0.1 uV steps
+let top_p_error = v(xsampler.top_p) - v(vcm)
+let top_n_error = v(xsampler.top_n) - v(vcm)
+meas tran tp find top_p_error at=$&t > /dev/null
+meas tran tn find top_n_error at=$&t > /dev/null
+let top_error = vector(4)*0
+let top_error[0] = abs(tp)
+let top_error[1] = abs(tn)
 let e = vector(2)*0
 let e[0] = abs(ip - vs_dc)
 let e[1] = abs(in)
@@ -89,6 +98,12 @@ meas tran fp find v(xsampler.five_p) at=$&t > /dev/null
 meas tran rp find v(xsampler.four_p) at=$&t > /dev/null
 meas tran fn find v(xsampler.five_n) at=$&t > /dev/null
 meas tran rn find v(xsampler.four_n) at=$&t > /dev/null
+let top_p_error = v(xsampler.top_p) - v(sump)
+let top_n_error = v(xsampler.top_n) - v(sumn)
+meas tran tp find top_p_error at=$&t > /dev/null
+meas tran tn find top_n_error at=$&t > /dev/null
+let top_error[2] = abs(tp)
+let top_error[3] = abs(tn)
 let e = vector(2)*0
 let e[0] = abs(ip)
 let e[1] = abs(in - vs_dc)
@@ -106,7 +121,10 @@ let e[0] = settle_input_pct
 let e[1] = settle_reference_pct
 let settle_pct = vecmax(e)
 let bit_at_check = bit/supply
-print settle_pct settle_input_pct settle_reference_pct bit_at_check
+
+* top plates against vcm and against their summing node, relative to vs
+let settle_top_pct = vecmax(top_error)/vs_dc*100
+print settle_pct settle_input_pct settle_reference_pct settle_top_pct bit_at_check
 
 * charge injection with vs and vref at zero, from the first phase 1 after reset over eight cycles
 alter vvs dc=0
@@ -128,7 +146,10 @@ let inject_cm_mv = (stop_cm - start_cm)/8*1e3
 * the stand-in spreads the charge over 10 pF and Cint, the integrator puts it on Cint alone
 let inject_out_mv = inject_mv*(10p + 200f)/200f
 
-print inject_mv inject_out_mv inject_cm_mv
+* the same charge against the 6C of differential input charge, as a voltage on vs
+let inject_vs_mv = inject_mv*(10p + 200f)/150f
+
+print inject_mv inject_out_mv inject_vs_mv inject_cm_mv
 .endc
 
 .end

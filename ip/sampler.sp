@@ -1,16 +1,19 @@
 * transmission gate, lvt because a regular pair is nearly off at mid-rail at ss
-.subckt sampler_tg a b gate gateb vdda vss
-xn a gate b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp a gateb b vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt sampler_tg a b gate gateb vdda vss wn=1 wp=2
+xn a gate b vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xp a gateb b vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends sampler_tg
 
 .subckt sampler vdda vss vs vref vcm sump sumn outp outn p1 p1b p1d p1db p2 p2b p2d p2db fb1 fb1b fb2 fb2b rsti rstib
 
 * top plates
-xtop_p_cm top_p vcm p1 p1b vdda vss sampler_tg
-xtop_p_sum top_p sump p2 p2b vdda vss sampler_tg
-xtop_n_cm top_n vcm p1 p1b vdda vss sampler_tg
-xtop_n_sum top_n sumn p2 p2b vdda vss sampler_tg
+* each top-plate device leaves about half its channel charge on the integrator, so its threshold
+* mismatch sets an offset per die. The vcm switches are minimum size. On the summing side the pmos
+* is the only device that conducts at vcm at ss, and its width is set by phase-2 settling.
+xtop_p_cm top_p vcm p1 p1b vdda vss sampler_tg wn=0.42 wp=0.42              $ minimum, injection mismatch
+xtop_p_sum top_p sump p2 p2b vdda vss sampler_tg wn=0.42 wp=2               $ pmos for ss settling
+xtop_n_cm top_n vcm p1 p1b vdda vss sampler_tg wn=0.42 wp=0.42              $ minimum, injection mismatch
+xtop_n_sum top_n sumn p2 p2b vdda vss sampler_tg wn=0.42 wp=2               $ pmos for ss settling
 
 * input arrays
 xin_p_vs input_p vs p1d p1db vdda vss sampler_tg
