@@ -27,11 +27,12 @@ meas tran vcm_first find v(vcm) at=$&t_first
 let vocm_mv = ((outp_first + outn_first) / 2 - vcm_first) * 1000
 print vocm_mv
 
-* supply power over the conversion
+* analog supply power over the conversion
+* the logic is cosimulated, so it draws nothing here and active_uw waits for its gate netlist.
 meas tran idda avg i(vdda) from=$&t_release to=$&t_done
 meas tran iccd avg i(vccd) from=$&t_release to=$&t_done
-let active_uw = -(idda * v(vdda)[0] + iccd * v(vccd)[0]) * 1e6
-print active_uw
+let analog_uw = -(idda * v(vdda)[0] + iccd * v(vccd)[0]) * 1e6
+print analog_uw
 
 * count from the result register
 let count = 0

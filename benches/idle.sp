@@ -21,12 +21,13 @@ meas tran clkg_min min v(clkg) from=120.6u to=130.6u
 let clkg_swing_mv = (clkg_max - clkg_min) * 1000
 print clkg_swing_mv
 
-* every supply, from 20 us after power-down
+* every supply from 20 us after power-down
+* the logic is cosimulated, so pd_na waits for its gate netlist on the cell models.
 meas tran idda avg i(vdda) from=120.6u to=130.6u
 meas tran iccd avg i(vccd) from=120.6u to=130.6u
-let pd_na = -(idda + iccd) * 1e9
+let analog_pd_na = -(idda + iccd) * 1e9
 let pd_vdda_na = -idda * 1e9
 let pd_vccd_na = -iccd * 1e9
-print pd_na pd_vdda_na pd_vccd_na
+print analog_pd_na pd_vdda_na pd_vccd_na
 .endc
 .end
