@@ -28,7 +28,7 @@ vvref vref_source 0 0.5
 rvref vref_source vref 10k
 
 * ota stand-ins, a vcm output and a virtual ground held by 10 pF
-* vcm sits at 0.95 V, the channel's level at tt and at ss, where the top-plate nmos is nearly off
+* vcm is held at 0.95 V, the channel's level at tt and ss. At ss the top-plate nmos is nearly off there.
 vvcm vcm_source 0 0.95
 rvcm vcm_source vcm 1k
 csump sump vcm_source 10p
