@@ -2,7 +2,7 @@ guardtherm chain: 64-cycle conversion from power-down release
 .include ../ip/tsense.sp
 .include channel.inc
 
-* power-down pin: low for the operating point, asserted at 0.1 us and released at 2.1 us
+* power-down low for the operating point, asserted at 0.1 us and released at 2.1 us
 vpd pd_src 0 pwl(0 0 0.1u 0 0.105u {vccd} 2.1u {vccd} 2.105u 0)
 rpd pd_src pd 1k
 
@@ -28,7 +28,7 @@ let vocm_mv = ((outp_first + outn_first) / 2 - vcm_first) * 1000
 print vocm_mv
 
 * analog supply power over the conversion
-* the logic is cosimulated, so it draws nothing here and active_uw waits for its gate netlist.
+* the logic is cosimulated, so it draws nothing here and active_uw waits for its gate netlist
 meas tran idda avg i(vdda) from=$&t_release to=$&t_done
 meas tran iccd avg i(vccd) from=$&t_release to=$&t_done
 let analog_uw = -(idda * v(vdda)[0] + iccd * v(vccd)[0]) * 1e6

@@ -2,7 +2,7 @@ guardtherm idle: power-down entered from a finished conversion, clock running
 .include ../ip/tsense.sp
 .include channel.inc
 
-* power-down pin: released at 2.1 us, asserted again after done
+* power-down released at 2.1 us and asserted again after done
 vpd pd_src 0 pwl(0 {vccd} 2.1u {vccd} 2.105u 0 100.6u 0 100.605u {vccd})
 rpd pd_src pd 1k
 
@@ -22,7 +22,7 @@ let clkg_swing_mv = (clkg_max - clkg_min) * 1000
 print clkg_swing_mv
 
 * every supply from 20 us after power-down
-* the logic is cosimulated, so pd_na waits for its gate netlist on the cell models.
+* the logic is cosimulated, so pd_na waits for its gate netlist on the cell models
 meas tran idda avg i(vdda) from=120.6u to=130.6u
 meas tran iccd avg i(vccd) from=120.6u to=130.6u
 let analog_pd_na = -(idda + iccd) * 1e9

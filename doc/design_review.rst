@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed before any circuit existed, and reviewed again from the
 specification and the plan alone. Each fault found is kept here with its failing case, its
 severity, the fix carried by the design and the run that covers it. A result is entered only
-where that run was made.
+where that run was made. Every result below comes from `signoff run` in a fresh clone of
+commit 287f62a, on the schematic with estimated wire loads.
 
 First review
 ------------
@@ -25,7 +26,7 @@ First review
      - blocker
      - A static gate of clk and pd in clkgen clocks both the logic and the phases. Both power
        rows count the logic on transistors once its gate netlist exists.
-     - idle bench, power-down entered from a finished conversion: RESULT_D1
+     - idle bench, power-down entered from a finished conversion: pd_na from every supply without the logic 3.5 nA, clkg swing 0.01 mV over 10 µs (schematic, tt). The logic is not yet counted, so the row is open.
    * - D2
      - Each phase the input array draws 3C·vs from vs, which recovers through the slow v2
        node. With 50 fF units and a 1 µA core the end-of-phase ΔVGS sat 3.5 % above DC.
@@ -33,7 +34,7 @@ First review
      - Core at 2.5 µA a branch, 25 fF units, vref from a replica branch with at most 1 pF and
        no decoupling. The chain takes μ from the DC operating point, and the density bench
        prints the sampled-to-DC error.
-     - density bench at every corner: RESULT_D2
+     - density bench at every corner: sampled μ above μ at DC by 0.37 to 0.53 % over every corner, temperature end and supply, ΔVGS by 0.44 to 0.69 %, vref by 0.06 to 0.17 %, vref dependence on b under 0.007 % (schematic). The 0.1 % budget on vref is missed at 80 °C by up to 0.07 %.
    * - D3
      - Phases gated by run, which rose only after the settle, left the CMFB and the comparator
        unclocked until the first counted cycle, so the output common mode started far from vcm
@@ -41,31 +42,32 @@ First review
      - major
      - run rises at the synchronised release. Phases, CMFB and comparator are clocked through
        the whole settle with Cint shorted, and rst_int is released at the start of a phase 1.
-     - chain bench, output common mode at the first counted edge: RESULT_D3
+     - chain bench, output common mode at the first counted edge: 1.7, 2.5 and 4.9 mV from vcm at tt, ss and ff, against 5 mV (schematic).
    * - D4
      - The OTA offset enters as μ = 3·(ΔVGS + 2·Vos)/VGS1, about 1.7 counts of 64 at 1σ.
      - major
      - The OTA is chopped once a conversion, at its half. The model carries the OTA offset and
        its 1/f noise.
-     - chain bench, chop toggled at the half: RESULT_D4
+     - chain bench, chop toggled at the half: chop rises at counted cycle 32 of 64 at tt, ss and ff (schematic). The run with mismatch on int_ota alone is not made, because the sign-off command draws mismatch for every device, and the model does not exist yet.
    * - D5
      - Front-end loop at ss, −20 °C: the v2 pole near 1 MHz and a right-half-plane zero near
        4 MHz leave about 20° at a 1 MHz crossover.
      - major
      - Crossover held at 0.3 MHz or less with the v2 pole and the zero at least three times
        higher.
-     - loop bench at every corner: RESULT_D5
+     - loop bench at every corner: phase margin 79.5°, 82.3° and 76.6°, crossover 0.19, 0.17 and 0.21 MHz, v2 pole 0.66, 0.56 and 0.78 MHz, right-half-plane zero 1.9, 1.6 and 2.4 MHz at tt, ss and ff (schematic).
    * - D6
      - With a weakly inverted pair and k = 4, μ reaches 0.83 to 0.90 at ff, 80 °C.
      - minor
      - k = 3, VGS1 taken from the kit, an inversion window of 0.02 to 0.1.
-     - density bench at ff with 1.62 and 1.98 V: RESULT_D6
+     - density bench at ff with 1.62 and 1.98 V: μ 0.587 at 1.62 V and 0.600 at 1.98 V, ff, 80 °C (schematic).
    * - D7
      - A regular pfet_01v8 input pair needs 1.16 V of VSG at ss, −20 °C, leaving the tail under
        0.1 V at 1.62 V.
      - minor
-     - pfet_01v8_lvt input pair in a source-tied well.
-     - loop bench operating point at ss: RESULT_D7
+     - pfet_01v8_lvt input pair in a source-tied well, replaced by an nfet_01v8_lvt pair
+       once the channel was simulated.
+     - loop bench operating point at ss: the pair is now nfet_01v8_lvt (the PMOS pair ran out of headroom at ff). At ss, −20 °C, 1.62 V the pair keeps 214 mV and the tail 57 mV above saturation (schematic).
    * - D8
      - Budget lines off by a factor (OTA leakage per cycle, trim noise, µV to °C).
      - minor

@@ -43,7 +43,38 @@ guardtherm is a temperature-sensor IP for SKY130 that uses no bipolar junction, 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads, printed by `signoff run signoff/guardtherm.toml` in a fresh clone of commit 287f62a. Nothing is drawn or extracted yet, and the model does not exist yet.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| conversion_typical, count less 64·μ (chain) | ±2 counts | 0.20 | | | met |
+| conversion, count less 64·μ (chain) | ±2 counts | 0.20 | 0.69 | −0.23 | met |
+| bit_density μ (density, −20 and 80 °C, 1.62 and 1.98 V) | 0.15 to 0.85 | 0.328 to 0.585 | 0.319 to 0.568 | 0.337 to 0.600 | met |
+| startup, settle of ΔVGS to 25 µV (startup) | 50 µs | | 22.6 µs | | met on the schematic, the row asks for the extracted front end |
+| loop_phase_margin (loop) | 45° | 79.5° | 82.3° | 76.6° | met |
+| opamp_offset_sigma, 100 samples (offset) | 0.5 mV | 0.324 mV | | | met |
+| ota_phase_margin (ota) | 45° | 81.4° | 81.0° | 80.9° | met |
+| cmfb_phase_margin (ota) | 45° | 89.2° | 86.4° | 89.6° | met |
+| active_power (chain) | 100 µW | 50.3 µW analog only | | | open, the logic is not counted yet |
+| power_down_current (idle) | 50 nA | 3.5 nA analog only | | | open, the logic is not counted yet |
+| model_agreement, trimmed_error, resolution | | | | | open, the model is not built yet |
+| logic_bench, logic_reset, flow rows | | | | | open, not built yet |
+
+Other figures of the same run:
+
+| figure | bench | tt | ss | ff |
+|---|---|---|---|---|
+| μ at the operating point | chain | 0.4343 | 0.3174 | 0.5973 |
+| count of 64 | chain | 28 | 21 | 38 |
+| output common mode at the first counted edge, less vcm | chain | 1.7 mV | 2.5 mV | 4.9 mV |
+| chop toggled at counted cycle | chain | 32 | 32 | 32 |
+| sampled μ less μ at DC | density | +0.41 to +0.46 % | +0.41 to +0.53 % | +0.37 to +0.39 % |
+| loop crossover | loop | 0.19 MHz | 0.17 MHz | 0.21 MHz |
+| OTA DC gain | ota | 78.0 dB | 77.2 dB | 77.4 dB |
+| OTA current with CMFB and vcm | ota | 11.0 µA | 8.6 µA | 13.4 µA |
+| gated clock swing in power-down | idle | 0.01 mV | | |
+
+The open items, with their reasons, are listed in `signoff/pending`, which `make test` prints.
 
 ## Set-up
 

@@ -14,3 +14,10 @@ The inversion window of 0.02 to 0.1 holds for MN1 alone. With an 8:1 density rat
 - The XSPICE bridges of the cosimulated logic cut ngspice's truncation tolerance to 1, which tripled the time points and took the chain over 10 minutes at tt. The bridges pass only clock-edge events, so the chain and idle benches restore the usual tolerance with `.option xtrtol=7`.
 - An operating point taken after the transient, to read μ, broke the d_cosim instance (ngspice warned of mismatched input counts, and sign-off voids such a run). The chain bench now starts with power-down low, so its initial operating point gives μ, and asserts power-down at 0.1 µs before the release at 2.1 µs.
 - The density bench first read vref at the crossing of the bottom-plate edge and found a 0.3 % dependence on b. That reading sat on the feedthrough of the opening switch. The charge is frozen when the top-plate switch opens, one gate delay earlier, so every end-of-phase sample is now read 5 ns before the bottom-plate edge.
+
+## Open points
+
+- The chain takes 9.3 minutes at tt on an idle machine and 14 to 14.5 minutes at each corner while the other benches run beside it, over the 10 minutes planned. About 44 % of its time points are rejected and retried, mostly around the clock edges. Relaxing chgtol, or a larger reltol with a longer maximum step, halved the time but brought back wrong comparator decisions in the density bench at tt, so the default tolerances are kept.
+- The end-of-phase vref departs from its DC value by up to 0.17 % at ss, 80 °C (density), against the 0.1 % budget. Its dependence on b stays under 0.007 %, so the error is a gain term that the trim removes.
+- With the integrator reset and an exactly symmetric netlist, the comparator sees zero input during the settle and its StrongARM outputs can rest near mid-rail for the whole strobe, drawing about 32 µA (settling bench). Offset and noise resolve this in silicon. The active-power window opens at the release of the integrator reset, after the settle.
+- In ngspice's control language a vector named `time` replaces the transient's time axis, and `<` and `>` act as redirections inside a condition, so the benches use `lt` and `gt`.
