@@ -1,4 +1,5 @@
 guardtherm chain: 64-cycle conversion from power-down release
+.include ../ip/frontend.sp
 .include ../ip/tsense.sp
 .include channel.inc
 

@@ -1,4 +1,5 @@
 guardtherm density: bit density from end-of-phase samples with the sampler clocked
+.include ../ip/frontend.sp
 .include ../ip/tsense.sp
 .include clocked.inc
 

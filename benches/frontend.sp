@@ -4,8 +4,9 @@ vdd vdda 0 {vdd}
 vpd pdin 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 rpd pdin pd 1k
 
+xpair vdda 0 vgp v1 v2 vs vref d1 n1 tail fe_pair
 xcore vdda 0 pd vgp v1 v2 vs vref iamp iota fe_core
-xamp vdda 0 pd v2 v1 vgp ibias fe_amp
+xamp vdda 0 pd d1 n1 tail vgp ibias fe_amp
 
 * bias currents, read through zero-volt sources
 vsa ibias iamp 0

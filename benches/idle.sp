@@ -1,4 +1,5 @@
 guardtherm idle: power-down entered from a finished conversion, clock running
+.include ../ip/frontend.sp
 .include ../ip/tsense.sp
 .include channel.inc
 

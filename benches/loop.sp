@@ -4,8 +4,9 @@ vdd vdda 0 {vdd}
 vpd pdin 0 0
 rpd pdin pd 1k
 
+xpair vdda 0 vgpl v1 v2 vs vref d1 n1 tail fe_pair
 xcore vdda 0 pd vgpl v1 v2 vs vref iamp iota fe_core
-xamp vdda 0 pd v2 v1 vgpa iamp fe_amp
+xamp vdda 0 pd d1 n1 tail vgpa iamp fe_amp
 
 * loop broken between the op amp output and the mirror gates
 vprobe vgpl vgpa dc 0 ac 0
@@ -18,19 +19,19 @@ cref vref 0 1p
 xota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * the zero-current state is a valid operating point, so the op is seeded near the running one
-.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgpa)=0.68 v(vgpl)=0.68 v(iamp)=0.74 v(iota)=0.7 v(xcore.armed)=0 v(xcore.en)=0 v(xcore.nbias)=0.72 v(xamp.tail)=0.1 v(xamp.n1)=0.51 v(xamp.d1)=0.59 v(xamp.nbias)=0.5
+.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgpa)=0.68 v(vgpl)=0.68 v(iamp)=0.74 v(iota)=0.7 v(xcore.armed)=0 v(xcore.en)=0 v(xcore.nbias)=0.72 v(tail)=0.1 v(n1)=0.51 v(d1)=0.59 v(xamp.nbias)=0.5
 
 .control
-save v(vgpa) v(vgpl) i(vprobe) v(vs) v(v1) v(v2) v(xamp.n1) v(xamp.d1) v(xamp.tail) v(xcore.armed) v(xcore.en)
+save v(vgpa) v(vgpl) i(vprobe) v(vs) v(v1) v(v2) v(n1) v(d1) v(tail) v(xcore.armed) v(xcore.en)
 op
-print v(vs) v(v1) v(v2) v(vgpa) v(xamp.n1) v(xamp.d1) v(xamp.tail) v(xcore.armed) v(xcore.en)
+print v(vs) v(v1) v(v2) v(vgpa) v(n1) v(d1) v(tail) v(xcore.armed) v(xcore.en)
 
 * op amp headroom: drain-source voltage above the saturation voltage, input pair and tail
-let vds1 = @m.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vds2 = @m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]
+let vds1 = @m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
+let vds2 = @m.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]
 let vdst = @m.xamp.xmt.msky130_fd_pr__nfet_01v8[vds]
-let sat1 = @m.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat2 = @m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat1 = @m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sat2 = @m.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let satt = @m.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let margin1 = vds1 - sat1
 let margin2 = vds2 - sat2

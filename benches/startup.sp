@@ -1,4 +1,5 @@
 guardtherm startup: front end from power-down release with the sampler clocked
+.include ../ip/frontend.sp
 .include ../ip/tsense.sp
 .include clocked.inc
 

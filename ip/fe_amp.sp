@@ -1,4 +1,4 @@
-.subckt fe_amp vdda vss pd inp inn out ibias
+.subckt fe_amp vdda vss pd d1 n1 tail out ibias
 
 * bias from the core's iamp sink
 xmpb ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -9,13 +9,6 @@ xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.5
 * tail
 * wide and weakly inverted, since the pair leaves it only 0.1 v
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* input pair
-* the nmos lvt pair sits 0.1 v above vss at every corner because it follows vgs1, and its mismatch
-* coefficient is half that of the pmos lvt. 700 um2 a device is the most that keeps the v2 pole
-* three times above the crossover.
-xm1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xm2 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * load
 * two l=20 units in series a side hold gm/id near 10 with 0.2 v left for the pair at 1.62 v

@@ -1,28 +1,7 @@
 .subckt fe_core vdda vss pd vgp v1 v2 vs vref iamp iota
 
-* sensing pair
-* mn1 sits near ic 0.1 at 2.5 ua, each mn2 unit at one eighth of that
-xmn1 v1 v1 vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-xmn2a v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-xmn2b v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-xmn2c v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-xmn2d v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-xmn2e v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-xmn2f v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-xmn2g v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-xmn2h v2 v2 vs vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
-
 * degeneration, about 26 kohm
 xr vs vss vss sky130_fd_pr__res_high_po w=1.41 l=112
-
-* pmos mirrors
-* wide enough to keep vgp above 0.3 v at ss and 1.62 v
-xmp1 v1 vgp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp2 v2 vgp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp3 vref vgp vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* replica diode for vref
-xmn1r vref vref vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 ad=63.8 as=63.8 pd=440.58 ps=440.58
 
 * bias branch and outputs
 * near a fifth of a core branch, because the narrow device runs above its w/l ratio

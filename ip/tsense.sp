@@ -1,8 +1,7 @@
 .subckt tsense vdda vccd vss clk pd run rst chop b clkg vs vref vcm outp outn
 
 * front end
-xcore vdda vss pd vgp v1 v2 vs vref iamp iota fe_core
-xamp vdda vss pd v2 v1 vgp iamp fe_amp
+xfe vdda vss pd vgp v1 v2 vs vref iamp iota frontend
 
 * clocks and switch drivers
 xclk vdda vccd vss clk pd run rst b clkg p1 p1b p1d p1db p2 p2b p2d p2db fb1 fb1b fb2 fb2b rsti rstib stb clkgen
