@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain
 CORNER ?= tt
 
-.PHONY: all cosim test sim clean
+.PHONY: all cosim test sim clean crossings startup-mismatch ramp
 
 all: cosim
 
@@ -22,3 +22,27 @@ sim: all
 
 clean:
 	rm -rf build
+
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES ?= supply loop frontend ota comparator clocks switches
+
+# each block's shortest bench at the crossings of the ranges; logs in build/crossings
+crossings: all
+	mkdir -p build/crossings
+	failed=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 2 --out build/crossings/$$bench.$$corner \
+	    > build/crossings/$$bench.$$corner.log 2>&1 || { echo "$$bench at $$corner failed"; failed=1; }; \
+	  grep -v '^Not a sign-off' build/crossings/$$bench.$$corner.log; \
+	done; done; exit $$failed
+
+# start-up under mismatch, 30 samples at ss, -20 C, 1.62 and 1.98 V; log in build/startup_mismatch.log
+startup-mismatch: all
+	set -o pipefail; signoff sim crossings/startup_mismatch.toml startup --corner ss -j 2 --out build/startup_mismatch \
+	  2>&1 | tee build/startup_mismatch.log
+
+# power-on with pd high, and with pd low followed by a pd pulse; logs in build/ramp
+ramp: all
+	mkdir -p build/ramp
+	set -o pipefail; for bench in ramp_high ramp_low; do \
+	  signoff sim signoff/guardtherm.toml $$bench --corner $(CORNER) -j 1 --out build/ramp/$$bench \
+	    2>&1 | tee build/ramp/$$bench.log || exit 1; done

@@ -3,12 +3,20 @@ guardtherm chain: 64-cycle conversion from power-down release
 .include ../ip/tsense.sp
 .include channel.inc
 
+* supplies
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+
+* clock pin through a driver's resistance
+vclk clk_src 0 pulse(0 {vccd} 0 2n 2n 248n 500n)
+rclk clk_src clk 1k
+
 * power-down low for the operating point, asserted at 0.1 us and released at 2.1 us
 vpd pd_src 0 pwl(0 0 0.1u 0 0.105u {vccd} 2.1u {vccd} 2.105u 0)
 rpd pd_src pd 1k
 
 .control
-save v(clkg) v(rst) v(chop) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd) i(vdda) i(vccd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
+save v(clkg) v(pd) v(rst) v(chop) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd) i(vdda) i(vccd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
 tran 2n 100.4u
 let half = v(vccd)[0] / 2
 
@@ -28,12 +36,21 @@ meas tran vcm_first find v(vcm) at=$&t_first
 let vocm_mv = ((outp_first + outn_first) / 2 - vcm_first) * 1000
 print vocm_mv
 
-* analog supply power over the conversion
+* analog supply power from pd release to done, and over the settle and the counting apart
 * the logic is cosimulated, so it draws nothing here and active_uw waits for its gate netlist
-meas tran idda avg i(vdda) from=$&t_release to=$&t_done
-meas tran iccd avg i(vccd) from=$&t_release to=$&t_done
+meas tran t_pd when v(pd)=half fall=1
+meas tran idda avg i(vdda) from=$&t_pd to=$&t_done
+meas tran iccd avg i(vccd) from=$&t_pd to=$&t_done
+meas tran idda_settle avg i(vdda) from=$&t_pd to=$&t_release
+meas tran iccd_settle avg i(vccd) from=$&t_pd to=$&t_release
+meas tran idda_count avg i(vdda) from=$&t_release to=$&t_done
+meas tran iccd_count avg i(vccd) from=$&t_release to=$&t_done
 let analog_uw = -(idda * v(vdda)[0] + iccd * v(vccd)[0]) * 1e6
-print analog_uw
+let settle_uw = -(idda_settle * v(vdda)[0] + iccd_settle * v(vccd)[0]) * 1e6
+let count_uw = -(idda_count * v(vdda)[0] + iccd_count * v(vccd)[0]) * 1e6
+let settle_vdda_ua = -idda_settle * 1e6
+let count_vdda_ua = -idda_count * 1e6
+print analog_uw settle_uw count_uw settle_vdda_ua count_vdda_ua
 
 * count from the result register
 let count = 0

@@ -1,14 +1,6 @@
 * the bridges would cut trtol to 1 and triple the time points; they pass only clock-edge events
 .option xtrtol=7
 
-* supplies
-vdda vdda 0 {vdd}
-vccd vccd 0 {vccd}
-
-* clock pin through a driver's resistance
-vclk clk_src 0 pulse(0 {vccd} 0 2n 2n 248n 500n)
-rclk clk_src clk 1k
-
 * channel
 xdut vdda vccd 0 clk pd run rst chop b clkg vs vref vcm outp outn tsense
 

@@ -1,0 +1,38 @@
+guardtherm ramp_low: supplies ramp with pd low, then a pd pulse and one 64-cycle conversion
+.include ../ip/frontend.sp
+.include ../ip/tsense.sp
+.include channel.inc
+.include ramp.inc
+
+* pd held low through the ramp, pulsed high from 20 to 22 us
+vpd pd_src 0 pwl(0 0 20u 0 20.005u {vccd} 22u {vccd} 22.005u 0)
+rpd pd_src pd 1k
+
+.control
+save v(vccd) v(pd) v(rst) v(done) v(vs) v(vref) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
+tran 2n 120u
+let half = vecmax(v(vccd)) / 2
+
+* state before the pulse, with no reset yet
+meas tran vs_before find v(vs) at=19.9u
+meas tran done_before find v(done) at=19.9u
+let vs_before_mv = vs_before * 1e3
+
+meas tran t_release when v(rst)=half fall=1 td=22u
+meas tran t_done when v(done)=half rise=1 td=22u
+meas tran vs_avg avg v(vs) from=$&t_release to=$&t_done
+meas tran vref_avg avg v(vref) from=$&t_release to=$&t_done
+let mu_avg = 3 * vs_avg / vref_avg
+let done_us = (t_done - 22.005u) * 1e6
+
+let count = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  meas tran level find v(c$bit) at=119.9u
+  let count = count + weight * (level gt half)
+  let weight = 2 * weight
+end
+let count_error = count - 64 * mu_avg
+print vs_before_mv done_before done_us count mu_avg count_error
+.endc
+.end
