@@ -1,18 +1,18 @@
 snap internal
 drc off
 
-proc g {value} {
+proc ongrid {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     paint $layer
 }
 
 proc via {kind x y half} {
-    box values [g [expr {$x - $half}]]um [g [expr {$y - $half}]]um \
-        [g [expr {$x + $half}]]um [g [expr {$y + $half}]]um
+    box values [ongrid [expr {$x - $half}]]um [ongrid [expr {$y - $half}]]um \
+        [ongrid [expr {$x + $half}]]um [ongrid [expr {$y + $half}]]um
     sky130::${kind}_draw
 }
 
@@ -38,15 +38,15 @@ proc device {name kind diff params} {
     load $name -silent
     sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
     lassign [extent $diff] x1 y1 x2 y2
-    lassign [extent pc] g1 g2 g3 g4
+    lassign [extent pc] - lowest - highest
     set nf [dict get $params nf]
     set pitch [expr {($x2 - $x1 - 0.29) / $nf}]
     set columns {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend columns [expr {$x1 + 0.145 + $k * $pitch}]
     }
-    set gate [expr {$g4 - 0.085}]
-    set lower [expr {$g2 + 0.085}]
+    set gate [expr {$highest - 0.085}]
+    set lower [expr {$lowest + 0.085}]
     if {[dict get $params botc]} {
         set below [expr {0.18 - $lower}]
     } else {
@@ -69,12 +69,12 @@ proc finger {name x k} {
 }
 
 proc place {name x y} {
-    getcell $name child 0 0 parent [g $x]um [g $y]um
+    getcell $name child 0 0 parent [ongrid $x]um [ongrid $y]um
 }
 
 # rows stack upwards from the cursor
 proc row {name gap} {
-    set y [g [expr {$::cursor + $gap + [geometry $name below]}]]
+    set y [ongrid [expr {$::cursor + $gap + [geometry $name below]}]]
     set ::cursor [expr {$y + [geometry $name above]}]
     return $y
 }
@@ -135,6 +135,11 @@ proc tie {bar side left right} {
     }
 }
 
+proc pin {name layer x y} {
+    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
+    label $name c $layer
+}
+
 proc trunk {x y1 y2} {
     rect m3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
 }
@@ -157,35 +162,33 @@ set cursor 0.0
 
 # input pair as a cross-coupled quad, b a a b under a b b a, xm1 (v1, d1) is a
 set pairs {}
+set nets [dict create a d1 b n1]
 foreach order {{b a} {a b}} {
     set y [row fe_pair_input 0.4]
     place fe_pair_input 0 $y
-    set gtop [expr {$y + [geometry fe_pair_input gate]}]
-    set gbot [expr {$y + [geometry fe_pair_input lower]}]
+    set topgate [expr {$y + [geometry fe_pair_input gate]}]
+    set bottomgate [expr {$y + [geometry fe_pair_input lower]}]
     lassign $order outer middle
-    set nets [dict create a d1 b n1]
-    set outerfingers {0 3}
-    set innerfingers {1 2}
-    set fingers [dict create $outer $outerfingers $middle $innerfingers]
-    foreach f [dict get $fingers a] { via1 [finger fe_pair_input 0 $f] $gtop }
-    foreach f [dict get $fingers b] { via1 [finger fe_pair_input 0 $f] $gbot }
-    foreach bar [list $gtop $gbot] part {a b} {
+    set fingers [dict create $outer {0 3} $middle {1 2}]
+    foreach f [dict get $fingers a] { via1 [finger fe_pair_input 0 $f] $topgate }
+    foreach f [dict get $fingers b] { via1 [finger fe_pair_input 0 $f] $bottomgate }
+    foreach bar [list $topgate $bottomgate] part {a b} {
         set xs [lmap f [dict get $fingers $part] {finger fe_pair_input 0 $f}]
         set reach [expr {max(abs([lindex $xs 0]), 4.7) + 0.2}]
         rect m2 -$reach [expr {$bar - 0.18}] $reach [expr {$bar + 0.18}]
     }
     set tracks [dict create d1 [expr {$y + 5}] tail $y n1 [expr {$y - 5}]]
-    dict for {net ty} $tracks {
+    dict for {net level} $tracks {
         if {$net eq "n1"} {
-            rect m2 -20.8 [expr {$ty - 0.2}] $ringx [expr {$ty + 0.2}]
+            rect m2 -20.8 [expr {$level - 0.2}] $ringx [expr {$level + 0.2}]
         } else {
-            rect m2 -$ringx [expr {$ty - 0.2}] 20.8 [expr {$ty + 0.2}]
+            rect m2 -$ringx [expr {$level - 0.2}] 20.8 [expr {$level + 0.2}]
         }
     }
     foreach k {0 4} { via1 [column fe_pair_input 0 $k] [dict get $tracks [dict get $nets $outer]] }
     via1 [column fe_pair_input 0 2] [dict get $tracks [dict get $nets $middle]]
     foreach k {1 3} { via1 [column fe_pair_input 0 $k] [dict get $tracks tail] }
-    lappend pairs [dict create y $y gtop $gtop gbot $gbot tracks $tracks]
+    lappend pairs [dict create y $y topgate $topgate bottomgate $bottomgate tracks $tracks]
     tap
 }
 
@@ -201,14 +204,14 @@ foreach net {d1 tail n1} x {-7.5 -9.0 7.5} {
 # replica with its dummies, its source bar running out to the ring
 set replica [row fe_pair_unit 0.4]
 place fe_pair_unit 0 $replica
-lassign [comb fe_pair_unit 0 $replica] reptop repbot
+lassign [comb fe_pair_unit 0 $replica] replicagate replicasource
 foreach side {-1 1} {
     set x [expr {$side * $replicax}]
     place fe_pair_dummy $x $replica
     lassign [comb fe_pair_dummy $x $replica] top bottom left right
     tie $top $side $left $right
 }
-rect m1 -$inner [expr {$repbot - 0.15}] $inner [expr {$repbot + 0.15}]
+rect m1 -$inner [expr {$replicasource - 0.15}] $inner [expr {$replicasource + 0.15}]
 tap
 
 # sensing array between two dummy rows, mn1 in the centre and mn2 around it
@@ -218,11 +221,9 @@ lassign [comb fe_pair_edge 0 $lower] top bottom left right
 foreach bar [list $top $bottom] { tie $bar -1 $left $right; tie $bar 1 $left $right }
 
 set bars {}
-set rows {}
 foreach r {0 1 2} {
     if {$r > 0} { set below [tap] }
     set y [row fe_pair_unit [expr {$r == 0 ? 0.6 : 0.4}]]
-    lappend rows $y
     foreach x [list -$unitx 0 $unitx] {
         place fe_pair_unit $x $y
         lappend bars [comb fe_pair_unit $x $y]
@@ -236,7 +237,7 @@ foreach r {0 1 2} {
     }
     if {$r == 1} {
         # mn1 source straight down to the tap below
-        rect m1 -1.0 [expr {$below}] 1.0 [lindex $bars 4 1]
+        rect m1 -1.0 $below 1.0 [lindex $bars 4 1]
     }
 }
 
@@ -245,49 +246,49 @@ place fe_pair_edge 0 $upper
 lassign [comb fe_pair_edge 0 $upper] top bottom left right
 foreach bar [list $top $bottom] { tie $bar -1 $left $right; tie $bar 1 $left $right }
 
-set nringtop [expr {$cursor + 1.0 + 0.6}]
-ring -$ringx -0.6 $ringx $nringtop psd psc
+set ringtop [expr {$cursor + 1.0 + 0.6}]
+ring -$ringx -0.6 $ringx $ringtop psd psc
 
-# pmos mirrors, dummy | a b c c b a | dummy in fingers of 3 um
-set cursor [expr {$nringtop + 2.0 + 0.2}]
-set nbottom $cursor
+# pmos mirrors, d aa bb cccc bb aa d in fingers of 3 um
+set cursor [expr {$ringtop + 2.0 + 0.2}]
+set wellbottom $cursor
 set cursor [expr {$cursor + 0.6}]
 set mirror [row fe_pair_mirror 1.0]
 place fe_pair_mirror 0 $mirror
-set mbottom [expr {$mirror + [geometry fe_pair_mirror bottom]}]
-set mtop [expr {$mirror + [geometry fe_pair_mirror top]}]
-set mgate [expr {$mirror + [geometry fe_pair_mirror gate]}]
+set mirrorbottom [expr {$mirror + [geometry fe_pair_mirror bottom]}]
+set mirrortop [expr {$mirror + [geometry fe_pair_mirror top]}]
+set mirrorgate [expr {$mirror + [geometry fe_pair_mirror gate]}]
 set first [finger fe_pair_mirror 0 1]
 set last [finger fe_pair_mirror 0 12]
-rect m1 [expr {$first - 0.98}] [expr {$mgate - 0.115}] [expr {$last + 0.98}] [expr {$mgate + 0.185}]
-set mbar [expr {$mbottom - 0.31}]
-rect m1 -17.2 [expr {$mbar - 0.15}] 17.2 [expr {$mbar + 0.15}]
+rect m1 [expr {$first - 0.98}] [expr {$mirrorgate - 0.115}] [expr {$last + 0.98}] [expr {$mirrorgate + 0.185}]
+set mirrorbar [expr {$mirrorbottom - 0.31}]
+rect m1 -17.2 [expr {$mirrorbar - 0.15}] 17.2 [expr {$mirrorbar + 0.15}]
 foreach k {0 14} f {0 13} {
     set cx [column fe_pair_mirror 0 $k]
     set fx [finger fe_pair_mirror 0 $f]
-    rect m1 [expr {$cx - 0.115}] $mtop [expr {$cx + 0.115}] [expr {$mgate - 0.115}]
-    rect m1 [expr {min($cx - 0.115, $fx - 0.98)}] [expr {$mgate - 0.115}] \
-        [expr {max($cx + 0.115, $fx + 0.98)}] [expr {$mgate + 0.115}]
+    rect m1 [expr {$cx - 0.115}] $mirrortop [expr {$cx + 0.115}] [expr {$mirrorgate - 0.115}]
+    rect m1 [expr {min($cx - 0.115, $fx - 0.98)}] [expr {$mirrorgate - 0.115}] \
+        [expr {max($cx + 0.115, $fx + 0.98)}] [expr {$mirrorgate + 0.115}]
 }
 foreach k {0 1 3 5 7 9 11 13 14} {
     set cx [column fe_pair_mirror 0 $k]
-    rect m1 [expr {$cx - 0.115}] $mbar [expr {$cx + 0.115}] $mbottom
+    rect m1 [expr {$cx - 0.115}] $mirrorbar [expr {$cx + 0.115}] $mirrorbottom
 }
-set v1y [expr {$mtop - 0.5}]
-set v2y [expr {($mtop + $mbottom) / 2}]
-set vrefy [expr {$mbottom + 0.5}]
-foreach y [list $v1y $v2y $vrefy] {
+set v1track [expr {$mirrortop - 0.5}]
+set v2track [expr {($mirrortop + $mirrorbottom) / 2}]
+set vreftrack [expr {$mirrorbottom + 0.5}]
+foreach y [list $v1track $v2track $vreftrack] {
     rect m2 -16.75 [expr {$y - 0.18}] 16.75 [expr {$y + 0.18}]
 }
-foreach k {2 12} { via1 [column fe_pair_mirror 0 $k] $v1y }
-foreach k {4 10} { via1 [column fe_pair_mirror 0 $k] $v2y }
-foreach k {6 8} { via1 [column fe_pair_mirror 0 $k] $vrefy }
+foreach k {2 12} { via1 [column fe_pair_mirror 0 $k] $v1track }
+foreach k {4 10} { via1 [column fe_pair_mirror 0 $k] $v2track }
+foreach k {6 8} { via1 [column fe_pair_mirror 0 $k] $vreftrack }
 
 # n-well ring at vdda
-set ntop [expr {$cursor + 1.0 + 0.6}]
-ring -17.8 $nbottom 17.8 $ntop nsd nsc
-rect nwell -18.0 [expr {$nbottom - 0.2}] 18.0 [expr {$ntop + 0.2}]
-set celltop [expr {$ntop + 0.2}]
+set welltop [expr {$cursor + 1.0 + 0.6}]
+ring -17.8 $wellbottom 17.8 $welltop nsd nsc
+rect nwell -18.0 [expr {$wellbottom - 0.2}] 18.0 [expr {$welltop + 0.2}]
+set celltop [expr {$welltop + 0.2}]
 
 # mn2 sources to a bus over the upper dummy row
 set vsbus $upper
@@ -303,25 +304,25 @@ via2 4.5 $vsbus
 
 # mn2 drains to the mirror, one trunk on to the pair's b gates
 foreach x {-16.5 16.5} unit {0 2} {
-    trunk $x [expr {[lindex $bars $unit 0] - 0.2}] [expr {$v2y + 0.2}]
+    trunk $x [expr {[lindex $bars $unit 0] - 0.2}] [expr {$v2track + 0.2}]
     foreach r {0 1 2} { stack $x [lindex $bars [expr {3 * $r + $unit}] 0] }
-    via2 $x $v2y
+    via2 $x $v2track
 }
-trunk -4.5 [expr {[dict get [lindex $pairs 0] gbot] - 0.2}] $celltop
+trunk -4.5 [expr {[dict get [lindex $pairs 0] bottomgate] - 0.2}] $celltop
 foreach r {0 2} { stack -4.5 [lindex $bars [expr {3 * $r + 1}] 0] }
-via2 -4.5 $v2y
-foreach pair $pairs { via2 -4.5 [dict get $pair gbot] }
+via2 -4.5 $v2track
+foreach pair $pairs { via2 -4.5 [dict get $pair bottomgate] }
 
 # mn1 drain to the mirror and the pair's a gates
-trunk -1.5 [expr {[dict get [lindex $pairs 0] gtop] - 0.2}] $celltop
+trunk -1.5 [expr {[dict get [lindex $pairs 0] topgate] - 0.2}] $celltop
 stack -1.5 [lindex $bars 4 0]
-via2 -1.5 $v1y
-foreach pair $pairs { via2 -1.5 [dict get $pair gtop] }
+via2 -1.5 $v1track
+foreach pair $pairs { via2 -1.5 [dict get $pair topgate] }
 
 # replica drain to its mirror
-trunk -3.0 [expr {$reptop - 0.2}] $celltop
-stack -3.0 $reptop
-via2 -3.0 $vrefy
+trunk -3.0 [expr {$replicagate - 0.2}] $celltop
+stack -3.0 $replicagate
+via2 -3.0 $vreftrack
 
 # light shield, tied to the p+ taps at the ring's sides
 foreach y $taps {
@@ -334,13 +335,9 @@ foreach y $taps {
 rect m4 -$ringx -0.6 $ringx $celltop
 
 # ports
-proc pin {name layer x y} {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
-    label $name c $layer
-}
 pin vss m1 0 -0.55
-pin vdda m1 0 [expr {$ntop - 0.05}]
-pin vgp m1 0 [expr {$mgate + 0.035}]
+pin vdda m1 0 [expr {$welltop - 0.05}]
+pin vgp m1 0 [expr {$mirrorgate + 0.035}]
 pin v1 m3 -1.5 [expr {$celltop - 0.3}]
 pin v2 m3 -4.5 [expr {$celltop - 0.3}]
 pin vref m3 -3.0 [expr {$celltop - 0.3}]
