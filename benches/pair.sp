@@ -17,11 +17,12 @@ xota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 .control
 save v(vs) v(vref) v(v1) v(v2)
 op
-if v(vs) lt 0.03
-  echo "pair: front end not running, vs = $&v(vs)"
+let vs_op = v(vs)
+if vs_op lt 0.03
+  echo "pair: front end not running, vs = $&vs_op"
   quit 1
 end
-let mu = 3 * v(vs) / v(vref)
+let mu = 3 * vs_op / v(vref)
 let vs_mv = 1e3 * v(vs)
 let vref_mv = 1e3 * v(vref)
 let offset_uv = 1e6 * (v(v2) - v(v1))
