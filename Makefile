@@ -2,16 +2,31 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= chain
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim test unit sim master-curve clean crossings startup-mismatch ramp
+.PHONY: all cosim layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp
 
-all: cosim
+all: cosim layout
 
 cosim: build/cosim/tsense_ctrl.vvp
 
 build/cosim/tsense_ctrl.vvp: rtl/tsense_ctrl.sv benches/tsense_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+layout: build/layout/fe_pair.gds
+
+# magic carries on after a script error, so the target is checked afterwards
+build/layout/fe_pair.gds: layout/fe_pair.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	test -s $@ || (cat build/layout.log; exit 1)
+
+layout-png: doc/fe_pair.png
+
+doc/fe_pair.png: build/layout/fe_pair.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 unit:
 	python3 -m unittest discover -s tests
@@ -25,7 +40,7 @@ sim: all
 
 # the fit needs only the 1.8 v points, so it goes on after the bench fails elsewhere and fails itself on
 # any missing or stopped 1.8 v point
-master-curve:
+master-curve: all
 	rm -rf build/master_curve
 	signoff sim signoff/guardtherm.toml trim --corner tt --samples 0 --out build/master_curve \
 		|| echo "master-curve: signoff sim reported a failure at tt, see above; fitting the 1.8 V points"

@@ -26,21 +26,19 @@ save v(vgpa) v(vgpl) i(vprobe) v(vs) v(v1) v(v2) v(n1) v(d1) v(tail) v(xcore.arm
 op
 print v(vs) v(v1) v(v2) v(vgpa) v(n1) v(d1) v(tail) v(xcore.armed) v(xcore.en)
 
-* op amp headroom: drain-source voltage above the saturation voltage, input pair and tail
-let vds1 = @m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vds2 = @m.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]
+* op amp headroom
+* the drawn pair's devices are renumbered in its extracted netlist, so the pair's drain-source
+* voltage is read from its nodes; the tail's is read above its saturation voltage
+let vds1 = v(d1) - v(tail)
+let vds2 = v(n1) - v(tail)
 let vdst = @m.xamp.xmt.msky130_fd_pr__nfet_01v8[vds]
-let sat1 = @m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sat2 = @m.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let satt = @m.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let margin1 = vds1 - sat1
-let margin2 = vds2 - sat2
-let pair_vds_mv = 1e3*margin1
-if margin2 < margin1
-  let pair_vds_mv = 1e3*margin2
+let pair_vds_mv = 1e3*vds1
+if vds2 lt vds1
+  let pair_vds_mv = 1e3*vds2
 end
 let tail_vds_mv = 1e3*(vdst - satt)
-print vds1 sat1 vds2 sat2 vdst satt pair_vds_mv tail_vds_mv
+print vds1 vds2 vdst satt pair_vds_mv tail_vds_mv
 alter vprobe acmag=1
 ac dec 40 100 100meg
 alter vprobe acmag=0
