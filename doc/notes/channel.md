@@ -8,6 +8,31 @@ fe_core has two bias outputs, iamp for the op amp and iota for the integrator OT
 
 The inversion window of 0.02 to 0.1 holds for MN1 alone. With an 8:1 density ratio MN2's units run at one eighth of MN1's inversion coefficient, so both devices cannot sit inside one window. MN1 is at about 0.1 at tt and ss.
 
+## Power-on
+
+pd must be high while vdda and vccd ramp and for at least 2 µs after both are within range. With pd low during the ramp the start-up timer's capacitor starts at 0 V, so the latch comes up already cut, and the logic has no reset but pd.
+
+The two ramp benches (`make ramp`, tt, schematic with the drawn fe_pair extracted) ramp both supplies from 0 V in 10 µs with the clock starting at 10 µs.
+
+| case | state before the release | count of 64 | count less 64·μ |
+|---|---|---|---|
+| ramp_high: pd follows vccd up and is released 2 µs after the ramp | | 28 | −0.23 |
+| ramp_low: pd low through the ramp, a 2 µs pd pulse from 20 µs | vs at 14 mV (running value 65 mV), done at 0.9 V (unknown in the cosimulated logic) | 28 | −0.22 |
+
+μ here is 3·vs/vref averaged over the counted cycles, sampling dips included (0.441 in both runs, against 0.434 at the DC operating point of the chain). The count equals the chain's at tt in both cases.
+
+## Active power
+
+Active power is averaged from the release of pd to done. In the 64-cycle chain the 128-cycle settle is two thirds of that window, so the chain also prints the settle and the counting apart (chain, tt, schematic with the drawn fe_pair extracted, logic not counted):
+
+| window | analog power | vdda current |
+|---|---|---|
+| pd release to done | 60.2 µW | 33.0 µA |
+| settle | 65.4 µW | 35.9 µA |
+| counting | 49.5 µW | 27.1 µA |
+
+The settle draws about 9 µA more from vdda than the counting. With the integrator reset and the netlist exactly symmetric, the comparator sees zero input through the whole settle and its StrongARM outputs rest near mid-rail during the strobe, so the latch conducts from vdda to vss. Offset and noise resolve the latch in silicon. The current is counted all the same. In an 8192-cycle conversion the settle is 1.5 % of the window.
+
 ## Design failures
 
 - The whole-channel count missed by 2.8 counts at tt (chain, tt). The comparator's latch reversed its decision about 3 ns after regenerating, with its outputs overshooting vdda, so the integrator ran to 0.25 V before a correct decision. The fault was trapezoidal integration on the latch's stiff nodes: with `method=gear`, set for every simulation in the sign-off configuration, all decisions in the density bench at tt were right, and the comparator alone decided correctly in either mode.
