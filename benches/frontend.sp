@@ -5,8 +5,8 @@ vpd pdin 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 rpd pdin pd 1k
 
 xpair vdda 0 vgp v1 v2 vs vref d1 n1 tail fe_pair
-xcore vdda 0 pd vgp v1 v2 vs vref iamp iota fe_core
-xamp vdda 0 pd d1 n1 tail vgp ibias fe_amp
+xcore vdda 0 pd vgp v1 v2 vs vref iamp iota ikick fe_core
+xamp vdda 0 pd d1 n1 tail vgp ibias ikick fe_amp
 
 * bias currents, read through zero-volt sources
 vsa ibias iamp 0
@@ -28,7 +28,7 @@ xrc rc 0 0 sky130_fd_pr__res_high_po w=1.41 l=112
 save v(vs) v(v1) v(vref) v(vgp) v(xcore.en) i(vdd) i(vrc) i(vsa) i(vso)
 * start-up currents, from vdda and out of iamp
 save @m.xcore.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmsp.msky130_fd_pr__pfet_01v8[id]
-save @m.xcore.xmsv.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmsk.msky130_fd_pr__nfet_01v8[id]
+save @m.xcore.xmsv.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmsk.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmtr.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xmrd.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmli.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xmlg.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmrg.msky130_fd_pr__pfet_01v8[id]
@@ -42,7 +42,7 @@ meas tran idd_end avg i(vdd) from=75u to=80u
 meas tran irc avg i(vrc) from=75u to=80u
 meas tran isa avg i(vsa) from=75u to=80u
 meas tran iso avg i(vso) from=75u to=80u
-let ichain = abs(@m.xcore.xmsc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmsk.msky130_fd_pr__nfet_01v8[id])
+let ichain = abs(@m.xcore.xmsc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmsk.msky130_fd_pr__pfet_01v8[id])
 let ilift = abs(@m.xcore.xmsp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmsv.msky130_fd_pr__pfet_01v8[id])
 let itimer = abs(@m.xcore.xmtp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmtr.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmrd.msky130_fd_pr__pfet_01v8[id])
 let ilatch = abs(@m.xcore.xmli.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmlg.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xcore.xmrg.msky130_fd_pr__pfet_01v8[id])

@@ -5,8 +5,8 @@ vpd pdin 0 0
 rpd pdin pd 1k
 
 xpair vdda 0 vgpl v1 v2 vs vref d1 n1 tail fe_pair
-xcore vdda 0 pd vgpl v1 v2 vs vref iamp iota fe_core
-xamp vdda 0 pd d1 n1 tail vgpa iamp fe_amp
+xcore vdda 0 pd vgpl v1 v2 vs vref iamp iota ikick fe_core
+xamp vdda 0 pd d1 n1 tail vgpa iamp ikick fe_amp
 
 * loop broken between the op amp output and the mirror gates
 vprobe vgpl vgpa dc 0 ac 0
@@ -19,7 +19,7 @@ cref vref 0 1p
 xota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * the zero-current state is a valid operating point, so the op is seeded near the running one
-.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgpa)=0.68 v(vgpl)=0.68 v(iamp)=0.74 v(iota)=0.7 v(xcore.armed)=0 v(xcore.en)=0 v(xcore.nbias)=0.72 v(tail)=0.1 v(n1)=0.51 v(d1)=0.59 v(xamp.nbias)=0.5
+.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgpa)=0.68 v(vgpl)=0.68 v(iamp)=0.74 v(iota)=0.7 v(xcore.armed)=0 v(xcore.en)=0 v(xcore.nbias)=0.72 v(tail)=0.1 v(n1)=0.6 v(d1)=0.59 v(ikick)=0.5 v(xamp.outs)=0.2
 
 .control
 save v(vgpa) v(vgpl) i(vprobe) v(vs) v(v1) v(v2) v(n1) v(d1) v(tail) v(xcore.armed) v(xcore.en)

@@ -1,4 +1,4 @@
-.subckt fe_core vdda vss pd vgp v1 v2 vs vref iamp iota
+.subckt fe_core vdda vss pd vgp v1 v2 vs vref iamp iota ikick
 
 * degeneration, about 26 kohm
 xr vs vss vss sky130_fd_pr__res_high_po w=1.41 l=112
@@ -25,8 +25,8 @@ xmsb armed vref arm1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 p
 * takes the chain with vref about 70 to 110 mv below vgs1
 xmsd armed vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsn armed armed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* kick of six times the chain current
-xmsk iamp armed vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* kick of six times the chain current into the op amp's nmos bias
+xmsk ikick liftg vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * lift of eight times the chain current, enough for the op amp's nmos pair to carry its tail
 xmsm liftg armed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp liftg liftg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,4 +90,5 @@ cw15 en vss 2f
 cw16 enb vss 2f
 cw17 rch vss 1f
 cw18 over vss 1f
+cw19 ikick vss 2f
 .ends fe_core
