@@ -26,7 +26,7 @@ xrc rc 0 0 sky130_fd_pr__res_high_po w=1.41 l=112
 * timer has cut the start-up off
 .control
 save v(vs) v(v1) v(vref) v(vgp) v(xcore.en) i(vdd) i(vrc) i(vsa) i(vso)
-* start-up currents, from vdda and out of iamp
+* start-up currents from vdda
 save @m.xcore.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmsp.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xmsv.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmsk.msky130_fd_pr__pfet_01v8[id]
 save @m.xcore.xmtp.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmtr.msky130_fd_pr__pfet_01v8[id]

@@ -42,10 +42,10 @@ end
 let tail_vds_mv = 1e3*(vdst - satt)
 print vds1 sat1 vds2 sat2 vdst satt pair_vds_mv tail_vds_mv
 alter vprobe acmag=1
-ac dec 40 100 100meg
+ac dec 40 0.1 100meg
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 40 100 100meg
+ac dec 40 0.1 100meg
 
 * tian: tv from the voltage run, ti from the current run
 let tv = -ac1.v(vgpa)/ac1.v(vgpl)
@@ -60,6 +60,11 @@ meas ac dc_gain_db find tmag at=100
 let pm_deg = 180 + ph_ugf
 let ugf_mhz = ugf/1e6
 print pm_deg ugf_mhz dc_gain_db
+
+* op amp gain, output over differential input at 0.1 hz in the voltage run
+let amp_db = db(ac1.v(vgpa)/(ac1.v(v2) - ac1.v(v1)))
+let amp_gain_db = amp_db[0]
+print amp_gain_db
 
 * core poles from the voltage run: v2 and v1 per volt on the mirror gates
 * the two paths subtract, so their gains and poles place the right-half-plane zero

@@ -1,14 +1,14 @@
 .subckt fe_amp vdda vss pd d1 n1 tail out ibias nbias
 
 * bias from the core's iamp sink, plus the start-up kick into nbias
-xmpb ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* a quarter of ibias into the tail diode
+xmpb ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half of ibias into the tail diode
 xmpn nbias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tail
 * wide and weakly inverted, since the pair leaves it only 0.1 v
-xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * load
 * two l=20 units in series a side hold gm/id near 10 with 0.2 v left for the pair at 1.62 v
@@ -21,13 +21,13 @@ xm4b n1 d1 n1s vdda sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps
 * xm5 sits at the load's vsg, so n1 follows d1 and vdda. the sink is degenerated and rises far less
 * than the core current, while xm7, a copy of iamp, follows it in full, so a surge of core current
 * pulls vgp up.
-xm5 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=4.8 l=8 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xm7 out ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=4.4 l=8 ad=1.276 as=1.276 pd=9.18 ps=9.18
+xm7 out ibias vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm6 out nbias outs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrs outs vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+xrs outs vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * miller compensation
-xrz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=450
 xcca nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccb nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccc nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -7,15 +7,15 @@ xr vs vss vss sky130_fd_pr__res_high_po w=1.41 l=112
 * near a fifth of a core branch, because the narrow device runs above its w/l ratio
 xmp4 nbias vgp vdda vdda sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnia iamp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnia iamp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmnoa iota nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnob iota nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnoc iota nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
-* a weak chain gated by vref feeds the diode armed while the replica carries no current. armed mirrors a
-* kick into iamp, which biases the op amp, and through liftg a lift into v1, which the op amp answers by
-* pulling vgp down. once vref rises, xmsd takes the chain current and both paths fade out, and they
+* a weak chain gated by vref feeds the diode armed while the replica carries no current. armed feeds
+* liftg, which mirrors a kick into the op amp's nmos bias and a lift into v1, which the op amp answers
+* by pulling vgp down. once vref rises, xmsd takes the chain current and both paths fade out, and they
 * come back if the core dips. the timer below then cuts the chain for good.
 xmsc arm0 pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsx arm2 enb arm0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -25,12 +25,12 @@ xmsb armed vref arm1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 p
 * takes the chain with vref about 70 to 110 mv below vgs1
 xmsd armed vref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsn armed armed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* kick of six times the chain current into the op amp's nmos bias
-xmsk ikick liftg vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * lift of eight times the chain current, enough for the op amp's nmos pair to carry its tail
 xmsm liftg armed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp liftg liftg vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsv v1 liftg vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* kick of six times the chain current into the op amp's nmos bias
+xmsk ikick liftg vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cut-off timer
 * en is precharged in power-down and discharged by a copy of the core's bias current. rch recharges it
