@@ -179,6 +179,24 @@ The offset bench over 100 samples at tt gives a vos_mv sigma of 0.343 mV and a m
 
 fe_amp draws 0.98 uA at tt, including the 0.22 uA it sends into iamp, from the sum of the drain currents of its devices on vdda at the loop bench's operating point (scratch copy of the loop bench). The whole frontend bench draws 0.45 uA less than in the previous pass at tt.
 
+The crossings were run on the frontend and loop benches with `--at`.
+
+| case | pm_deg | ugf_mhz | amp_gain_db | settle_us | trip_us | startup_na | pd_na |
+|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 80 C | 61.0 | 0.173 | 80.8 | 23.5 | 5.1 | 2.81 | 35.7 |
+| ss, 1.98 V, -20 C | 69.6 | 0.148 | 85.1 | 17.9 | 11.8 | 0.008 | 0.08 |
+| tt, 1.8 V, -20 C | 66.5 | 0.189 | 83.8 | 22.0 | 10.3 | 0.007 | 0.07 |
+| tt, 1.8 V, 80 C | 64.2 | 0.137 | 82.5 | 24.2 | 10.7 | 0.53 | 8.7 |
+
+The density bench (power-down low throughout, operating point from DC without a seed) gives mu between 0.33 and 0.59 at ss and ff at both supplies and both temperatures, except at ff, 80 C, 1.98 V, where its operating point is the zero-current state (mu = 0.0013). The same deck with the previous pass's fe_amp and fe_core also finds the zero-current state there (operating point only, scratch copy). A seed on the front end's nodes, as in the loop and supply benches, puts that operating point in the running state (vs = 75.9 mV, scratch copy). The density bench was not changed in this pass.
+
+### Open points of this pass
+
+- amp_gain_db is 80.8 dB at ff, 1.62 V, 80 C and 82.5 to 85.1 dB elsewhere, so the 80 dB budget has little margin. shift_mv, which the gain serves, is below 0.023 mV in every case.
+- The density bench's operating point at ff, 80 C, 1.98 V is the zero-current state (see Results).
+- The sink's drift against xm7 was checked only at the corners and crossings above. A sink that falls below xm7's current leaves xm5 without current and vgp at vdda.
+- The offset was run with 100 samples at tt only.
+
 ### Design failures of this pass
 
 - A second stage built from the load's own L = 20 units, with its sink fed from a copy of the diode-side current (loop and supply, tt): n1 sat 21 mV from d1 and shift_mv was 0.0095 mV at 80 C, but the phase margin was -29 degrees at 0.35 MHz. The copy's 2.7 pF gate put a pole near 0.2 MHz, and the diode-side path into the sink was as strong as the Miller path at the crossover. xm5 is now a short device at the load's VSG.
