@@ -140,7 +140,7 @@ In power-down, n1 is pulled to vdda (xm5 off), nbias and the tail gate to vss, a
 
 ### Supply bench
 
-The supply bench starts from the running state at the corner's supply (operating point seeded by a nodeset), ramps vdda to 1.98 V and then to 1.62 V at 2 mV/us, and averages v(vs) over the last 5 us of a 30 us hold at each end. shift_mv is the value at 1.98 V less the value at 1.62 V, and the run fails if v(vs) falls below 30 mV anywhere on the ramp. A DC sweep cannot be used under the HSPICE compatibility mode that signoff's start-up file selects, because ngspice then solves every sweep point from the nodeset instead of from the previous point, and some points fall into the zero-current state (below 1.64 V at tt with the previous op amp, at 1.72 V with this one). The ramp's own error was about 2 uV against a DC sweep run without that mode at tt, 27 C (scratch copy of the bench).
+The supply bench starts from the running state at the corner's supply (operating point seeded by a nodeset), ramps vdda to 1.98 V and then to 1.62 V at 2 mV/us, and averages v(vs) over the last 5 us of a 30 us hold at each end. shift_mv is the value at 1.98 V less the value at 1.62 V, and the run fails if v(vs) falls below 30 mV anywhere on the ramp. A DC sweep cannot be used under the HSPICE compatibility mode that signoff's start-up file selects, because ngspice then solves every sweep point from the nodeset instead of from the previous point, and some points fall into the zero-current state (below 1.64 V at tt with the previous op amp, at 1.72 V with this one). The ramp's own error was about 2 uV against a DC sweep run without that mode at tt, 27 C (scratch copy of the bench, with an earlier sizing of this pass).
 
 ### Results
 
