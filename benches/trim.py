@@ -29,7 +29,7 @@ xota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.5
 * the zero-current state is also a dc solution, so each sweep starts from a seed near the running one.
 * nodes hung from vdda follow the supply, because a seed left at its 1.8 v values sent the solver into
 * the zero-current state at 1.62 v.
-.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgp)={{supply-1.12}} v(iamp)={{supply-1.06}} v(iota)={{supply-1.1}} v(xfe.xcore.armed)=0 v(xfe.xcore.en)=0 v(xfe.xcore.nbias)=0.72 v(xfe.tail)=0.1 v(xfe.n1)=0.51 v(xfe.d1)={{supply-1.21}} v(xfe.xamp.nbias)=0.5
+.nodeset v(v1)=0.45 v(v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(vgp)={{supply-1.09}} v(iamp)={{supply-1.02}} v(iota)={{supply-1.08}} v(xfe.ikick)=0.49 v(xfe.tail)=0.127 v(xfe.n1)={{supply-1.14}} v(xfe.d1)={{supply-1.13}} v(xfe.xamp.outs)=0.09 v(xfe.xcore.nbias)=0.7 v(xfe.xcore.en)=0 v(xfe.xcore.armed)=0
 
 .control
 set num_threads=1
