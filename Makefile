@@ -14,7 +14,7 @@ build/cosim/tsense_ctrl.vvp: rtl/tsense_ctrl.sv benches/tsense_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-layout: build/layout/fe_pair.gds
+layout: build/layout/fe_pair.gds build/layout/fe_pair_merged.spice
 
 # magic carries on after a script error, so the target is checked afterwards
 build/layout/fe_pair.gds: layout/fe_pair.tcl
@@ -22,6 +22,11 @@ build/layout/fe_pair.gds: layout/fe_pair.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
 	test -s $@ || (cat build/layout.log; exit 1)
+
+# magic's netlist holds every finger and dummy, which more than doubled the channel's devices
+build/layout/fe_pair_merged.spice: build/layout/fe_pair.gds layout/merge_fingers.py
+	signoff extract -D merged= signoff/guardtherm_fe.toml fe_pair
+	python3 layout/merge_fingers.py build/extracted/fe_pair.spice $@
 
 layout-png: doc/fe_pair.png
 
