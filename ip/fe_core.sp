@@ -4,9 +4,10 @@
 xr vs vss vss sky130_fd_pr__res_high_po w=1.41 l=112
 
 * bias branch and outputs
-* near a fifth of a core branch, because the narrow device runs above its w/l ratio
-xmp4 nbias vgp vdda vdda sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one finger of the drawn mirrors, a quarter of a core branch. a narrower device lost a quarter of its
+* current against the drawn mirrors, whose fingers sit in another model bin.
+xmp4 nbias vgp vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmnia iamp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmnoa iota nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnob iota nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
