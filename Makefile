@@ -66,10 +66,12 @@ crossings: all
 	  grep -v '^Not a sign-off' build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$failed
 
-# start-up under mismatch, 30 samples at ss, -20 C, 1.62 and 1.98 V; log in build/startup_mismatch.log
+# start-up under mismatch, 30 samples at ss, -20 C, 1.62 and 1.98 V; logs in build/startup_mismatch
 startup-mismatch: all
-	set -o pipefail; signoff sim crossings/startup_mismatch.toml startup --corner ss -j 2 --out build/startup_mismatch \
-	  2>&1 | tee build/startup_mismatch.log
+	mkdir -p build/startup_mismatch
+	set -o pipefail; for supply in 1.62 1.98; do \
+	  signoff sim crossings/startup_mismatch.toml startup --corner ss --at vdd=$$supply -j 5 \
+	    --out build/startup_mismatch/$$supply 2>&1 | tee build/startup_mismatch/$$supply.log || exit 1; done
 
 # power-on with pd high, and with pd low followed by a pd pulse; logs in build/ramp
 ramp: all

@@ -95,3 +95,73 @@ Second review
        LVS and one row on the front end alone. The startup and trim benches run on its
        extracted netlist.
      - not built yet, listed as pending (fe_layout, fe_analog_config)
+
+Review of the first channel
+---------------------------
+
+The first channel was read as netlists and waveforms and its benches were rerun at the corners
+and at crossings outside them. The revised plan was then reviewed from the specification and the
+plan alone. Results in this table come from `signoff sim` runs at commit a7c8b59 with the drawn
+fe_pair extracted, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R2
+     - tt, 27 °C: the front-end op amp's systematic offset is −0.69 mV at 1.62 V and +1.61 mV
+       at 1.98 V, because the first stage's diode side follows vdda while its other drain sits
+       at the second stage's VGS. ΔVGS moves from 63.99 to 65.89 mV, and a reading trimmed at
+       1.8 V moves by −3.1 to +2.9 °C at the supply ends.
+     - blocker
+     - A PMOS common-source second stage at the load's VSG, so both drains of the input pair
+       follow vdda, with a degenerated sink that does not rise with the core current. The op
+       amp's gain is at least 80 dB. A row of the project's own configuration holds the change
+       of ΔVGS from 1.62 to 1.98 V within ±0.2 mV at every corner, at −20, 27 and 80 °C.
+     - supply bench: 0.002 to 0.024 mV over tt, ss and ff at the three temperatures. loop
+       bench: op amp gain 82.6 to 83.6 dB, phase margin 61.8 to 65.4°. trim bench: the
+       trimmed reading moves by at most SHIFT_C between 1.8 V and either supply end, over 100
+       samples at each corner.
+   * - R3
+     - The core overshoots 17 to 20 times its current when cold and then dips, and the timer's
+       margin was smallest at tt, −20 °C. Start-up had never been run under mismatch.
+     - major
+     - Start-up under mismatch at ss, −20 °C at both supply ends, and the crossings.
+     - STARTUP_MISMATCH
+   * - R4
+     - With pd low while the supplies ramp, the timer capacitor starts at 0 V, the start-up
+       latch comes up cut, the core can stay at zero current, and the logic, which has no reset
+       but pd, starts unknown.
+     - major
+     - pd is high while vdda and vccd ramp and for at least 2 µs after both are in range, as the
+       ports tables state. Two ramp benches show both cases.
+     - ramp benches at tt (`make ramp`, commit 5939352 with the drawn fe_pair not yet merged):
+       with pd high through a 10 µs ramp and released 2 µs later, the count is 28 of 64, −0.23
+       from 64·μ. With pd low through the ramp, vs sat at 14 mV and done at an unknown level
+       before a 2 µs pd pulse, after which the count is 28, −0.22 from 64·μ.
+   * - R5
+     - During the 128-cycle settle the channel draws about 40 µA from vdda against 27.5 µA
+       while counting, because the noiseless comparator rests at zero input.
+     - minor
+     - Active power is averaged from pd release to done, and the chain prints the settle and the
+       counting apart. The channel notes state the settle current and its cause.
+     - CHAIN_POWER
+   * - R6
+     - The trimmed-error budget reached 2.45 °C only by cutting trim-point noise. About 0.07 °C
+       rms of 1/f noise survives 32 averaged conversions and is multiplied by √5 at −20 °C.
+     - major
+     - Budget restated to 2.32 °C. The trim bench takes seeded trim-point noise from the model.
+     - not built yet: the trim bench converts with the model's ideal modulator, and the noise
+       terms come with the model (listed as pending under trim and model).
+   * - R7
+     - The sensing devices and the op-amp input pair alone hold 2,500 µm² of gate, so 5,000 µm²
+       for fe_pair and fe_core could not hold.
+     - minor
+     - Area targets move 1,500 µm² from fe_amp: 6,500 µm² for fe_pair and fe_core together.
+     - guardtherm_fe sign-off: fe_pair drawn in 5,782 µm². fe_core is not drawn, so the target
+       for the two together is not judged yet.

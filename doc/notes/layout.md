@@ -38,7 +38,7 @@ Every port is labelled on metal in the top cell.
 
 ## Building
 
-`make layout` writes build/layout/fe_pair.gds. `make layout-png` redraws doc/fe_pair.png with KLayout, with met4 hidden so that the devices show. `make test` builds the layout before it runs sign-off.
+`make layout` writes build/layout/fe_pair.gds and then the netlist that both configurations simulate. Magic's netlist (`signoff extract`) holds every finger and dummy as a device, 310 in all, which more than doubled the channel's devices and took the chain past its 30-minute limit. `layout/merge_fingers.py` therefore merges fingers that share model, length, gate, bulk and the same pair of source and drain nets into one device with its widths, areas and perimeters summed and nf set to the finger count, drops dummies with every terminal on one net, and keeps every capacitor. The result, build/layout/fe_pair_merged.spice, is given to both configurations as the extracted netlist, and the analog configuration's LVS matches it against the schematic. ngspice bins a device by its width per finger, so a merged device keeps the model of its fingers. The supply bench at tt gave dVGS 64.644 mV on the merged netlist against 64.645 mV on Magic's, with the same shift at every temperature. Merging the eight MN2 units gives them one mismatch draw of their whole area, which has the same spread as eight draws of one unit. `make layout-png` redraws doc/fe_pair.png with KLayout, with met4 hidden so that the devices show. `make test` builds the layout before it runs sign-off.
 
 ## Results
 
@@ -64,17 +64,7 @@ pair.mu from `signoff sim signoff/guardtherm_fe.toml pair --corner tt`, extracte
 | 80 C, 1.62 V | 0.57101 | 0.57052 |
 | 80 C, 1.98 V | 0.58326 | 0.58277 |
 
-The models configuration now simulates the extracted fe_pair. `signoff sim signoff/guardtherm.toml supply --corner tt` gives shift_mv = 2.022 at -20 C and 1.837 at 80 C. At 27 C the sweep falls into the zero-current state at 1.62 V and the run fails, and it does so on the schematic too (`--schematic`), so the layout is not its cause. `signoff sim signoff/guardtherm.toml loop --corner tt` fails, because its headroom lines probe @m.xpair.xm1 and @m.xpair.xm2, which the extracted netlist renumbers. A scratch copy of the loop bench without those lines gives, at tt:
-
-| figure | extracted | schematic |
-|---|---|---|
-| pm_deg | 77.9 | 79.5 |
-| ugf_mhz | 0.153 | 0.189 |
-| dc_gain_db | 65.6 | 67.6 |
-| v2_pole_mhz | 0.706 | 0.656 |
-| rhp_zero_mhz | 2.18 | 1.93 |
-
-The estimated wire loads of v1, v2, vs and vref in fe_core, and of tail, d1 and n1 in fe_amp, are still in place, so these runs count those nets' wiring twice.
+The models configuration simulates the merged netlist of fe_pair in every bench. The front end's figures on it are in the front-end notes. The estimated wire loads of v1, v2, vs and vref in fe_core, and of tail, d1 and n1 in fe_amp, stay in place for the wires between the blocks.
 
 ## Planted fault
 
