@@ -68,7 +68,7 @@ The models configuration simulates the merged netlist of fe_pair in every bench.
 
 ## Planted fault
 
-tests/faults/floating_mn2.patch makes the v2 trunks of the outer columns skip the middle row. The two MN2 units beside MN1 are then left with floating gates and drains. LVS refuses the layout (five nfet_01v8 groups against three, and two unmatched nets). The pair row alone would not catch it. On a scratch copy with the patch applied, `signoff sim signoff/guardtherm_fe.toml pair --corner tt` gave mu from 0.285 to 0.514 on the extracted layout, about 13 % below the clean layout and still inside the row's limits.
+tests/faults/floating_mn2.patch makes the v2 trunks of the outer columns skip the middle row. The two MN2 units beside MN1 are then left with floating gates and drains. `make layout` then stops at its extraction, whose match against the schematic refuses the layout (five nfet_01v8 groups against three, and two unmatched nets), and the fault entry runs that build as its command. The pair row alone would not catch it. On a scratch copy with the patch applied, `signoff sim signoff/guardtherm_fe.toml pair --corner tt` gave mu from 0.285 to 0.514 on the extracted layout, about 13 % below the clean layout and still inside the row's limits.
 
 ## Design failures
 
