@@ -95,7 +95,7 @@ Second review
        LVS and one row on the front end alone. The startup and trim benches run on its
        extracted netlist.
      - guardtherm_fe sign-off (`signoff run signoff/guardtherm_fe.toml` at commit 8e34f51): DRC with
-       no violation in KLayout's deck and Magic's rules, LVS match of 15 devices and 10 ports, pair row
+       no violation in KLayout's deck and Magic's rules, LVS match of 24 devices and 10 ports, pair row
        0.325 to 0.587. The planted layout fault (two MN2 units left floating) is refused by the match that `make layout` runs before it merges the netlist's fingers.
 
 Review of the first channel

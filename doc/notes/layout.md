@@ -47,7 +47,7 @@ All figures come from the extracted layout unless marked as schematic.
 | figure | value | run |
 |---|---|---|
 | DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/guardtherm_fe.toml` |
-| LVS | 15 devices and 10 ports match | same run |
+| LVS | 24 devices and 10 ports match (15 before the mirrors were split into fingers in the schematic) | same run |
 | area | 5782 um2 | same run (fe_pair.area_um2) |
 | wiring capacitance | 723 fF | same run (fe_pair.wiring_fF) |
 | pair.mu, all corners, -20 and 80 C, 1.62 and 1.98 V | 0.318 to 0.598 | same run |
