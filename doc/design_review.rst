@@ -4,8 +4,9 @@ Design review
 The plan of the channel was reviewed before any circuit existed, and reviewed again from the
 specification and the plan alone. Each fault found is kept here with its failing case, its
 severity, the fix carried by the design and the run that covers it. A result is entered only
-where that run was made. Every result below comes from `signoff run` in a fresh clone of
-commit 287f62a, on the schematic with estimated wire loads.
+where that run was made. Every result in the first two tables comes from `signoff run` in a fresh
+clone of commit 287f62a, on the schematic with estimated wire loads, unless the entry names
+another run. The third table gives its own runs.
 
 First review
 ------------
@@ -127,7 +128,7 @@ fe_pair extracted, unless the entry names another run.
        of ΔVGS from 1.62 to 1.98 V within ±0.2 mV at every corner, at −20, 27 and 80 °C.
      - supply bench: 0.002 to 0.024 mV over tt, ss and ff at the three temperatures. loop
        bench: op amp gain 82.6 to 83.6 dB, phase margin 61.8 to 65.4°. trim bench: the
-       trimmed reading moves by at most SHIFT_C between 1.8 V and either supply end, over 100
+       trimmed reading moves by at most 0.067 °C between 1.8 V and either supply end, over 100
        samples at each corner.
    * - R3
      - The core overshoots 17 to 20 times its current when cold and then dips, and the timer's
@@ -142,17 +143,19 @@ fe_pair extracted, unless the entry names another run.
      - major
      - pd is high while vdda and vccd ramp and for at least 2 µs after both are in range, as the
        ports tables state. Two ramp benches show both cases.
-     - ramp benches at tt (`make ramp`, commit 5939352 with the drawn fe_pair not yet merged):
-       with pd high through a 10 µs ramp and released 2 µs later, the count is 28 of 64, −0.23
-       from 64·μ. With pd low through the ramp, vs sat at 14 mV and done at an unknown level
-       before a 2 µs pd pulse, after which the count is 28, −0.22 from 64·μ.
+     - ramp benches at tt (`make ramp`): with pd high through a 10 µs ramp and released 2 µs
+       later, the count is 28 of 64, −0.01 from 64·μ. With pd low through the ramp, the core sat
+       at zero current (vs 0.01 mV) and done at an unknown level before a 2 µs pd pulse, after
+       which the count is 28, −0.01 from 64·μ.
    * - R5
      - During the 128-cycle settle the channel draws about 40 µA from vdda against 27.5 µA
        while counting, because the noiseless comparator rests at zero input.
      - minor
      - Active power is averaged from pd release to done, and the chain prints the settle and the
        counting apart. The channel notes state the settle current and its cause.
-     - CHAIN_POWER
+     - chain at tt, analog part from pd release to done: 62.9 µW, of which the settle 71.0 µW
+       (39.0 µA from vdda) and the counting 46.3 µW (25.3 µA). The logic is not counted yet, so
+       the active_power row stays open.
    * - R6
      - The trimmed-error budget reached 2.45 °C only by cutting trim-point noise. About 0.07 °C
        rms of 1/f noise survives 32 averaged conversions and is multiplied by √5 at −20 °C.

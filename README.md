@@ -16,36 +16,47 @@ guardtherm is a temperature-sensor IP for SKY130 that uses no bipolar junction, 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, printed by `signoff run signoff/guardtherm.toml` in a fresh clone of commit 287f62a. Nothing is drawn or extracted yet, and the model does not exist yet.
+The figures below come from `signoff sim signoff/guardtherm.toml BENCH --corner X` at commit a7c8b59 (the design as it stands), one bench at one corner. fe_pair is drawn, and its extracted netlist (Magic's, with the parallel fingers merged) is simulated in every bench. fe_core, fe_amp and the converter are schematics with estimated wire loads. The trim bench converts through the model's ideal incremental modulator, so its figures do not yet carry the model's error and noise terms.
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| conversion_typical, count less 64·μ (chain) | ±2 counts | 0.20 | | | met |
-| conversion, count less 64·μ (chain) | ±2 counts | 0.20 | 0.69 | −0.23 | met |
-| bit_density μ (density, −20 and 80 °C, 1.62 and 1.98 V) | 0.15 to 0.85 | 0.328 to 0.585 | 0.319 to 0.568 | 0.337 to 0.600 | met |
-| startup, settle of ΔVGS to 25 µV (startup) | 50 µs | | 22.6 µs | | met on the schematic, the row asks for the extracted front end |
-| loop_phase_margin (loop) | 45° | 79.5° | 82.3° | 76.6° | met |
-| opamp_offset_sigma, 100 samples (offset) | 0.5 mV | 0.324 mV | | | met |
+| conversion_typical, count less 64·μ (chain) | ±2 counts | 0.39 | | | met |
+| conversion, count less 64·μ (chain) | ±2 counts | 0.39 | 0.22 | 0.46 | met |
+| trimmed_error, 100 samples (trim) | ±2.5 °C | −0.14 to 0.23 | −0.28 to 0.09 | 0.25 to 1.11 | met, ideal modulator |
+| trimmed_error_stretch (trim) | ±2.0 °C | as above | | | met, ideal modulator |
+| untrimmed_spread, 3σ about the mean (trim) | none | −7.84 to 7.66 °C | −11.97 to 0.35 °C | 0.34 to 11.29 °C | printed |
+| bit_density μ (density, −20 and 80 °C, 1.62 and 1.98 V) | 0.15 to 0.85 | 0.335 to 0.572 | 0.326 to 0.556 | 0.343 to 0.589 | met |
+| startup, settle of ΔVGS to 25 µV (startup) | 50 µs | | 38.65 µs | | met |
+| loop_phase_margin (loop) | 45° | 64.2° | 61.8° | 65.4° | met |
+| opamp_offset_sigma, 100 samples (offset) | 0.5 mV | 0.396 mV | | | met |
+| dvgs_supply_shift, project's own row (supply, −20, 27 and 80 °C) | ±0.2 mV | 0.005 to 0.022 mV | 0.002 to 0.020 mV | 0.009 to 0.024 mV | met |
 | ota_phase_margin (ota) | 45° | 81.4° | 81.0° | 80.9° | met |
 | cmfb_phase_margin (ota) | 45° | 89.2° | 86.4° | 89.6° | met |
-| active_power (chain) | 100 µW | 50.3 µW analog only | | | open, the logic is not counted yet |
-| power_down_current (idle) | 50 nA | 3.5 nA analog only | | | open, the logic is not counted yet |
-| model_agreement, trimmed_error, resolution | | | | | open, the model is not built yet |
+| active_power (chain) | 100 µW | 62.9 µW analog only | | | open, the logic is not counted yet |
+| power_down_current (idle) | 50 nA | 4.9 nA analog only | | | open, the logic is not counted yet |
+| model_agreement, resolution | | | | | open, the model is not built yet |
 | logic_bench, logic_reset, flow rows | | | | | open, not built yet |
+| pair_density, drawn core alone (pair, `signoff run signoff/guardtherm_fe.toml` at commit 8e34f51) | 0.15 to 0.85 | 0.325 to 0.587 over all corners | | | met, with DRC and LVS clean |
 
-Other figures of the same run:
+The OTA's figures come from the ota bench at commit 287f62a, and int_ota has not changed since.
+
+Other figures of the same runs:
 
 | figure | bench | tt | ss | ff |
 |---|---|---|---|---|
-| μ at the operating point | chain | 0.4343 | 0.3174 | 0.5973 |
+| μ at the operating point | chain | 0.4313 | 0.3247 | 0.5866 |
 | count of 64 | chain | 28 | 21 | 38 |
-| output common mode at the first counted edge, less vcm | chain | 1.7 mV | 2.5 mV | 4.9 mV |
+| analog power, pd release to done | chain | 62.9 µW | 32.7 µW | 111.9 µW |
+| of which the settle, and the counting | chain | 71.0 and 46.3 µW | 33.7 and 30.7 µW | 133.4 and 68.2 µW |
+| output common mode at the first counted edge, less vcm | chain | 1.8 mV | 2.5 mV | 5.2 mV |
 | chop toggled at counted cycle | chain | 32 | 32 | 32 |
-| sampled μ less μ at DC | density | +0.41 to +0.46 % | +0.41 to +0.53 % | +0.37 to +0.39 % |
-| loop crossover | loop | 0.19 MHz | 0.17 MHz | 0.21 MHz |
-| OTA DC gain | ota | 78.0 dB | 77.2 dB | 77.4 dB |
-| OTA current with CMFB and vcm | ota | 11.0 µA | 8.6 µA | 13.4 µA |
-| gated clock swing in power-down | idle | 0.01 mV | | |
+| sampled μ less μ at DC | density | +0.31 to +0.44 % | +0.29 to +0.52 % | +0.31 to +0.38 % |
+| sampled vref less vref at DC | density | +0.09 to +0.12 % | +0.09 to +0.14 % | +0.07 to +0.09 % |
+| op amp gain | loop | 83.6 dB | 82.9 dB | 82.6 dB |
+| loop crossover | loop | 0.16 MHz | 0.13 MHz | 0.20 MHz |
+| change of the trimmed reading from 1.8 V to 1.62 or 1.98 V, 100 samples | trim | ±0.065 °C | ±0.067 °C | ±0.063 °C |
+| area of the drawn fe_pair | guardtherm_fe | 5,782 µm² | | |
+| gated clock swing in power-down | idle | 0.014 mV | | |
 
 The open items, with their reasons, are listed in `signoff/pending`, which `make test` prints.
 

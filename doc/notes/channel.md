@@ -12,14 +12,14 @@ The inversion window of 0.02 to 0.1 holds for MN1 alone. With an 8:1 density rat
 
 pd must be high while vdda and vccd ramp and for at least 2 µs after both are within range. With pd low during the ramp the start-up timer's capacitor starts at 0 V, so the latch comes up already cut, and the logic has no reset but pd.
 
-The two ramp benches (`make ramp`, tt, schematic with the drawn fe_pair extracted) ramp both supplies from 0 V in 10 µs with the clock starting at 10 µs.
+The two ramp benches (`make ramp`, tt, commit a7c8b59 with the drawn fe_pair extracted) ramp both supplies from 0 V in 10 µs with the clock starting at 10 µs.
 
 | case | state before the release | count of 64 | count less 64·μ |
 |---|---|---|---|
-| ramp_high: pd follows vccd up and is released 2 µs after the ramp | | 28 | −0.23 |
-| ramp_low: pd low through the ramp, a 2 µs pd pulse from 20 µs | vs at 14 mV (running value 65 mV), done at 0.9 V (unknown in the cosimulated logic) | 28 | −0.22 |
+| ramp_high: pd follows vccd up and is released 2 µs after the ramp | | 28 | −0.01 |
+| ramp_low: pd low through the ramp, a 2 µs pd pulse from 20 µs | vs at 0.01 mV (the core at zero current), done at 0.9 V (unknown in the cosimulated logic) | 28 | −0.01 |
 
-μ here is 3·vs/vref averaged over the counted cycles, sampling dips included (0.441 in both runs, against 0.434 at the DC operating point of the chain). The count equals the chain's at tt in both cases.
+μ here is 3·vs/vref averaged over the counted cycles, sampling dips included (0.4376 in both runs, against 0.4313 at the DC operating point of the chain). The count equals the chain's at tt in both cases. With the first cut's op amp (commit 5939352) the core came up partly, with vs at 14 mV before the pulse, and both cases also counted 28.
 
 ## Active power
 

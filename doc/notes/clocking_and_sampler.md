@@ -95,6 +95,19 @@ The vccd current includes the 150 fF clock-tree stand-in, which alone draws abou
 
 The nominal injection figures lie near the numerical floor and needed reltol = 1e-5 to converge.
 
+## Crossings
+
+`make crossings` ran each block's shortest bench at four crossings of the specification's ranges, through the scratch configuration `crossings/crossings.toml` (schematic, commit 5939352; these blocks have not changed since): ss, −20 °C, 1.98 V (slow and cold at high supply), ff, 80 °C, 1.62 V (fast and hot at low supply), ss, −20 °C, 1.62 V with low resistors and capacitors, and ff, 80 °C, 1.98 V with high ones.
+
+| crossing | nonoverlap_ns | phase2_ns | strobe_delay_ns | clocks pd_na | switches settle_pct | switches inject_out_mv |
+|---|---|---|---|---|---|---|
+| ss, −20 °C, 1.98 V | 9.7 | 237.5 | 11.5 | 0.23 | 0.0003 | 0.021 |
+| ff, 80 °C, 1.62 V | 14.2 | 232.3 | 16.4 | 0.90 | 0.0015 | 0.015 |
+| ss, −20 °C, 1.62 V, low R and C | 17.4 | 228.3 | 19.2 | 0.18 | 0.0003 | 0.028 |
+| ff, 80 °C, 1.98 V, high R and C | 9.2 | 238.2 | 11.1 | 1.13 | 0.0014 | 0.032 |
+
+Every crossing keeps at least 5 ns of non-overlap and a phase 2 of at least 220 ns.
+
 ## Open points
 
 - The injection spread under mismatch is σ 0.21 mV a cycle at the integrator output (0.28 mV on vs, about 0.5 % of ΔVGS) over ten samples at tt, now set mostly by the two summing-node pfets. Shrinking them to 1 µm or 0.42 µm was tried in scratch runs and slowed the integrator's phase-2 settling at ss (see the design failures). A further cut needs a faster OTA or larger units, since the spread referred to vs scales with 1/C.
@@ -102,7 +115,6 @@ The nominal injection figures lie near the numerical floor and needed reltol = 1
 - settle_input_pct reads the same 0.00026 % at tt and ss. That is 0.14 µV, near the read resolution of a 54 mV node, so the figure is a bound.
 - The complements lag their true outputs by one inverter. That skew has not been measured.
 - The leakage of the lvt switches onto the summing nodes at ff, 80 °C has not been checked against the integrator.
-- The crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply) have not been run.
 - run is timed in the testbenches by a fixed offset from the clk edge, not derived from clkg.
 
 ## Design failures

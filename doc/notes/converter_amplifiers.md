@@ -96,6 +96,19 @@ With 20 mismatch samples at tt, vos_mv had a standard deviation of 5.6 mV (mean 
 
 In the settling testbench the integrator sits in reset at every strobe, and the netlist is exactly symmetric, so the comparator sees no difference at all. The StrongARM outputs then stay at the metastable point (about 0.92 V at tt) for the whole strobe and draw about 32 µA, while the SR latch holds its state. Any offset or noise resolves this in a real circuit. A simulation of the channel can show the same current in the reset cycles of the settle.
 
+## Crossings
+
+`make crossings` ran each block's shortest bench at four crossings of the specification's ranges, through the scratch configuration `crossings/crossings.toml` (schematic, commit 5939352; these blocks have not changed since): ss, −20 °C, 1.98 V (slow and cold at high supply), ff, 80 °C, 1.62 V (fast and hot at low supply), ss, −20 °C, 1.62 V with low resistors and capacitors, and ff, 80 °C, 1.98 V with high ones.
+
+| crossing | OTA pm_deg | cmfb_pm_deg | OTA dc_gain_db | ota_ua | comparator t_decide_ns | comparator vos_mv |
+|---|---|---|---|---|---|---|
+| ss, −20 °C, 1.98 V | 82.0 | 88.9 | 81.0 | 12.2 | 1.44 | −0.23 |
+| ff, 80 °C, 1.62 V | 81.3 | 90.1 | 73.9 | 9.7 | 1.91 | −0.23 |
+| ss, −20 °C, 1.62 V, low R and C | 78.3 | 86.3 | 77.3 | 8.6 | 3.22 | −0.23 |
+| ff, 80 °C, 1.98 V, high R and C | 83.0 | 89.7 | 77.5 | 13.4 | 1.14 | −0.23 |
+
+Every crossing meets the OTA's phase-margin rows and its 70 dB gain budget. The comparator decides in well under its 20 ns budget at each.
+
 ## Design failures
 
 The first operating point (plain ngspice, tt, ss and ff) left the folding sources in triode at ss. The 2/2 µm PMOS units needed 1.23 V of source-gate voltage at 1 µA and had more saturation voltage than the 0.2 V left to them, so the sinks were starved and the output common mode sat 90 mV below vcm. The PMOS units were widened to 8/2 µm.

@@ -75,19 +75,27 @@ shift_mv from the supply bench, in mV:
 | ss | 0.002 | 0.012 | 0.020 |
 | ff | 0.009 | 0.018 | 0.024 |
 
-OFFSET_RESULT
+The offset bench over 100 samples at tt gives a vos_mv sigma of 0.396 mV and a mean of −0.022 mV, and every sample started (v1 between 0.446 and 0.453 V at 45 to 50 µs). The first cut's mean was +0.46 mV, the systematic offset that now no longer follows the supply.
 
 ## Crossings
 
-`make crossings` runs the supply, loop and frontend benches at four crossings of the specification's ranges, through a scratch configuration (`crossings/crossings.toml`) that adds these corners to the sign-off configuration. Figures below are from the commit that drew fe_pair, before the bias branch copied one mirror finger.
+`make crossings` runs the supply, loop and frontend benches at four crossings of the specification's ranges, through a scratch configuration (`crossings/crossings.toml`) that adds these corners to the sign-off configuration. Figures below are from commit a7c8b59, with the drawn fe_pair extracted.
 
-CROSSINGS_FE
+| crossing | shift_mv, −20 / 27 / 80 °C | pm_deg | ugf_mhz | amp_gain_db | pair_vds_mv | tail_vds_mv | iota_ua | settle_us | trip_us | pd_na |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, −20 °C, 1.98 V | 0.002 / 0.012 / 0.020 | 63.5 | 0.135 | 85.4 | 636 | 90.0 | 0.90 | 19.7 | 12.5 | 0.10 |
+| ff, 80 °C, 1.62 V | 0.009 / 0.018 / 0.024 | 64.4 | 0.190 | 80.9 | 414 | 57.2 | 1.68 | 27.4 | 4.2 | 35.6 |
+| ss, −20 °C, 1.62 V, low R and C | 0.002 / 0.014 / 0.023 | 47.5 | 0.192 | 81.7 | 259 | 87.9 | 1.20 | 43.6 | 6.7 | 0.05 |
+| ff, 80 °C, 1.98 V, high R and C | 0.008 / 0.016 / 0.020 | 78.1 | 0.141 | 83.2 | 802 | 59.5 | 1.26 | 23.6 | 11.0 | 65.9 |
+
+Every crossing meets the supply and phase-margin rows. Slow devices with low resistors and capacitors leave the least phase margin (47.5°), because the lower nulling resistor and Miller capacitor raise the crossover to 0.19 MHz, and the same case settles slowest in the frontend bench.
 
 ## Open points
 
-- amp_gain_db is 81.2 dB at the fast, hot crossing at 1.62 V and 82.6 to 85.4 dB elsewhere, so the 80 dB budget has little margin. shift_mv, which the gain serves, stays below 0.025 mV in every case.
+- amp_gain_db is 80.9 dB at the fast, hot crossing at 1.62 V and 81.7 to 85.4 dB elsewhere, so the 80 dB budget has little margin. shift_mv, which the gain serves, stays below 0.025 mV in every case.
+- The loop keeps only 47.5° of phase margin with slow devices and low resistors and capacitors (crossings).
 - The sink's drift against xm7 was checked only at the corners and crossings above. A sink that falls below xm7's current leaves xm5 without current and vgp at vdda.
-- The tail has 59 to 92 mV of margin over BSIM4's vdsat, below the usual 4 kT/q for a weakly inverted device.
+- The tail has 57 to 92 mV of margin over BSIM4's vdsat, below the usual 4 kT/q for a weakly inverted device.
 - The timer's margin is smallest at tt, 1.8 V and −20 °C, where en fell to 1.24 V during the cold overshoot in the first cut. It was not measured again.
 - Power-down leakage at ff and 80 °C is 65.9 nA, and the start-up's leakage there is 3.9 nA. The specification's power-down limit applies at tt only.
 
