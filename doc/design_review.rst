@@ -135,7 +135,11 @@ fe_pair extracted, unless the entry names another run.
        margin was smallest at tt, −20 °C. Start-up had never been run under mismatch.
      - major
      - Start-up under mismatch at ss, −20 °C at both supply ends, and the crossings.
-     - STARTUP_MISMATCH
+     - startup bench under mismatch (`make startup-mismatch`, commit a7c8b59 with the Makefile
+       target of 8e34f51), 30 samples each: at 1.62 V 29 of 30 settle within 50 µs (32.7 to
+       50.15 µs, nominal 38.7 µs), at 1.98 V all 30 (15.1 to 48.1 µs, nominal 17.1 µs). The one
+       miss overshoots and then dips to a third of its final ΔVGS before a slow recovery, and
+       stays listed as open. The crossings are in the front-end notes.
    * - R4
      - With pd low while the supplies ramp, the timer capacitor starts at 0 V, the start-up
        latch comes up cut, the core can stay at zero current, and the logic, which has no reset

@@ -57,6 +57,7 @@ Other figures of the same runs:
 | change of the trimmed reading from 1.8 V to 1.62 or 1.98 V, 100 samples | trim | ±0.065 °C | ±0.067 °C | ±0.063 °C |
 | area of the drawn fe_pair | guardtherm_fe | 5,782 µm² | | |
 | gated clock swing in power-down | idle | 0.014 mV | | |
+| start-up under mismatch, 30 samples at −20 °C, 1.62 and 1.98 V (`make startup-mismatch`) | startup | | 32.7 to 50.15 µs and 15.1 to 48.1 µs, one sample over 50 µs | |
 
 The open items, with their reasons, are listed in `signoff/pending`, which `make test` prints.
 

@@ -77,6 +77,17 @@ shift_mv from the supply bench, in mV:
 
 The offset bench over 100 samples at tt gives a vos_mv sigma of 0.396 mV and a mean of −0.022 mV, and every sample started (v1 between 0.446 and 0.453 V at 45 to 50 µs). The first cut's mean was +0.46 mV, the systematic offset that now no longer follows the supply.
 
+## Start-up under mismatch
+
+`make startup-mismatch` runs the startup bench, which drives the clocked sampler, with 30 mismatch samples at ss, −20 °C, at 1.62 V and at 1.98 V (commit a7c8b59, fe_pair extracted). settle_us counts from the release of pd to the last end-of-phase sample of vs outside 25 µV of its final value.
+
+| supply | nominal | samples | within 50 µs | σ |
+|---|---|---|---|---|
+| 1.62 V | 38.65 µs | 32.65 to 50.15 µs | 29 of 30 | 3.55 µs |
+| 1.98 V | 17.15 µs | 15.15 to 48.15 µs | 30 of 30 | 5.96 µs |
+
+The miss at 1.62 V (sample 17, 50.15 µs) is the cold overshoot and dip. vs rises to 177 mV, 3.2 times its final value, falls to 18 mV at about 11 µs, and then recovers at the loop's own pace, entering the band only at 50.15 µs. The slowest sample at 1.98 V (sample 3, 48.15 µs) is near its final value within about 10 µs, and then its end-of-phase samples scatter by up to about 20 µV around it and leave the 25 µV band once more at 48 µs. Every other sample at 1.98 V settles within 28.2 µs. The start-up is now slower at 1.62 V than at 1.98 V, the reverse of the first cut.
+
 ## Crossings
 
 `make crossings` runs the supply, loop and frontend benches at four crossings of the specification's ranges, through a scratch configuration (`crossings/crossings.toml`) that adds these corners to the sign-off configuration. Figures below are from commit a7c8b59, with the drawn fe_pair extracted.
@@ -96,6 +107,7 @@ Every crossing meets the supply and phase-margin rows. Slow devices with low res
 - The loop keeps only 47.5° of phase margin with slow devices and low resistors and capacitors (crossings).
 - The sink's drift against xm7 was checked only at the corners and crossings above. A sink that falls below xm7's current leaves xm5 without current and vgp at vdda.
 - The tail has 57 to 92 mV of margin over BSIM4's vdsat, below the usual 4 kT/q for a weakly inverted device.
+- One of 30 mismatch samples at ss, −20 °C, 1.62 V settles in 50.15 µs, over the start-up row's 50 µs (see Start-up under mismatch).
 - The timer's margin is smallest at tt, 1.8 V and −20 °C, where en fell to 1.24 V during the cold overshoot in the first cut. It was not measured again.
 - Power-down leakage at ff and 80 °C is 65.9 nA, and the start-up's leakage there is 3.9 nA. The specification's power-down limit applies at tt only.
 
