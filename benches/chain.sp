@@ -1,22 +1,13 @@
 guardtherm chain: 64-cycle conversion from power-down release
 .include ../ip/frontend.sp
 .include ../ip/tsense.sp
+.include seed.inc
 .include channel.inc
-
-* supplies
-vdda vdda 0 {vdd}
-vccd vccd 0 {vccd}
-
-* clock pin through a driver's resistance
-vclk clk_src 0 pulse(0 {vccd} 0 2n 2n 248n 500n)
-rclk clk_src clk 1k
+.include steady.inc
 
 * power-down low for the operating point, asserted at 0.1 us and released at 2.1 us
 vpd pd_src 0 pwl(0 0 0.1u 0 0.105u {vccd} 2.1u {vccd} 2.105u 0)
 rpd pd_src pd 1k
-
-* the zero-current state is also a solution, so the operating point is seeded near the running one
-.nodeset v(xdut.v1)=0.45 v(xdut.v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(xdut.vgp)={vdd-1.09} v(xdut.iamp)={vdd-1.02} v(xdut.iota)={vdd-1.08} v(xdut.xfe.ikick)=0.49 v(xdut.xfe.tail)=0.127 v(xdut.xfe.n1)={vdd-1.14} v(xdut.xfe.d1)={vdd-1.13} v(xdut.xfe.xamp.outs)=0.09 v(xdut.xfe.xcore.nbias)=0.7 v(xdut.xfe.xcore.en)=0 v(xdut.xfe.xcore.armed)=0
 
 .control
 save v(clkg) v(pd) v(rst) v(chop) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd) i(vdda) i(vccd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)

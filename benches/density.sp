@@ -1,15 +1,13 @@
 guardtherm density: bit density from end-of-phase samples with the sampler clocked
 .include ../ip/frontend.sp
 .include ../ip/tsense.sp
+.include seed.inc
 .include clocked.inc
 
 * power-down low throughout, integrator released at 4 us
 vpd pd_src 0 0
 rpd pd_src pd 1k
 vrst rst_src 0 pwl(0 {vdd} 4.005u {vdd} 4.01u 0)
-
-* the zero-current state is also a solution, so the operating point is seeded near the running one
-.nodeset v(xdut.v1)=0.45 v(xdut.v2)=0.45 v(vref)=0.45 v(vs)=0.065 v(xdut.vgp)={vdd-1.09} v(xdut.iamp)={vdd-1.02} v(xdut.iota)={vdd-1.08} v(xdut.xfe.ikick)=0.49 v(xdut.xfe.tail)=0.127 v(xdut.xfe.n1)={vdd-1.14} v(xdut.xfe.d1)={vdd-1.13} v(xdut.xfe.xamp.outs)=0.09 v(xdut.xfe.xcore.nbias)=0.7 v(xdut.xfe.xcore.en)=0 v(xdut.xfe.xcore.armed)=0
 
 .control
 save v(vs) v(vref) v(vdda) v(xdut.p1d) v(xdut.p2d) v(xdut.fb2)

@@ -2,14 +2,7 @@ guardtherm idle: power-down entered from a finished conversion, clock running
 .include ../ip/frontend.sp
 .include ../ip/tsense.sp
 .include channel.inc
-
-* supplies
-vdda vdda 0 {vdd}
-vccd vccd 0 {vccd}
-
-* clock pin through a driver's resistance
-vclk clk_src 0 pulse(0 {vccd} 0 2n 2n 248n 500n)
-rclk clk_src clk 1k
+.include steady.inc
 
 * power-down released at 2.1 us and asserted again after done
 vpd pd_src 0 pwl(0 {vccd} 2.1u {vccd} 2.105u 0 100.6u 0 100.605u {vccd})
