@@ -2,7 +2,7 @@ import csv
 import math
 from dataclasses import dataclass
 
-from model.trim import bit_density, reading
+from model.trim import bit_density
 
 TEMPS = tuple(float(temp) for temp in range(-20, 81, 5))
 COLUMNS = ("temp-sweep", "v(vs)", "v(vref)", "v(v1)", "v(v2)")
@@ -56,13 +56,14 @@ def read_sweep(path, vdd, temps=TEMPS):
     return points
 
 
-def write_table(path, points):
+def write_table(path, points, readings):
+    """The points with their dc bit density and the converted reading from readings[vdd, temp]."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(TABLE_COLUMNS)
         for point in points:
             mu = bit_density(point.vs, point.vref) if point.running else float("nan")
-            count_mu = reading(mu) if point.running else float("nan")
+            count_mu = readings[point.vdd, point.temp] if point.running else float("nan")
             writer.writerow([f"{point.vdd:g}", f"{point.temp:g}", f"{point.vs:.9e}", f"{point.vref:.9e}",
                              f"{point.v1:.9e}", f"{point.v2:.9e}", f"{mu:.9f}", f"{count_mu:.9f}",
                              int(point.running)])

@@ -75,11 +75,12 @@ def two_point_trim(low, high, curve):
     return Trim(gain, target_low - gain * low)
 
 
-def figures(readings, curve):
+def figures(readings, curve, trim_points=None):
     """Trimmed error, untrimmed error and supply shift in degC, and the trim itself.
 
     readings maps (supply, temperature) to the converted bit density, with every supply of
-    SUPPLIES at one common set of temperatures that holds both trim temperatures.
+    SUPPLIES at one common set of temperatures that holds both trim temperatures. trim_points maps
+    each trim temperature to the reading that the trim is taken from, the 1.8 V readings if None.
     """
     temps = sorted({temp for _, temp in readings})
     for supply in SUPPLIES:
@@ -93,8 +94,11 @@ def figures(readings, curve):
     if extra:
         raise ValueError(f"readings at supplies outside {SUPPLIES}: {sorted(extra)}")
 
-    trim = two_point_trim(readings[TRIM_SUPPLY, TRIM_TEMPS[0]],
-                          readings[TRIM_SUPPLY, TRIM_TEMPS[1]], curve)
+    if trim_points is None:
+        trim_points = {temp: readings[TRIM_SUPPLY, temp] for temp in TRIM_TEMPS}
+    if set(trim_points) != set(TRIM_TEMPS):
+        raise ValueError(f"trim points at {sorted(trim_points)}, expected {TRIM_TEMPS}")
+    trim = two_point_trim(trim_points[TRIM_TEMPS[0]], trim_points[TRIM_TEMPS[1]], curve)
     trimmed = {key: curve.temperature(trim.apply(mu)) for key, mu in readings.items()}
 
     error = worst(trimmed[key] - key[1] for key in readings)

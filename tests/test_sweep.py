@@ -9,6 +9,7 @@ from pathlib import Path
 
 from model import fit_master_curve
 from model.sweep import TEMPS, read_sweep, read_table, write_table
+from model.trim import bit_density, reading
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -35,7 +36,7 @@ class Sweep(unittest.TestCase):
         points = read_sweep(CASES / "sweep_stopped.txt", 1.8)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "sweep.csv"
-            write_table(path, points)
+            write_table(path, points, ideal_readings(points))
             rows = read_table(path)
         self.assertEqual(len(rows), len(TEMPS))
         self.assertFalse(rows[9]["running"])
@@ -52,11 +53,16 @@ class Sweep(unittest.TestCase):
                 read_table(path)
 
 
+def ideal_readings(points):
+    return {(point.vdd, point.temp): reading(bit_density(point.vs, point.vref))
+            for point in points if point.running}
+
+
 class MasterCurve(unittest.TestCase):
     def table(self, folder, supply=1.8, stopped=None):
         points = read_sweep(CASES / ("sweep_stopped.txt" if stopped else "sweep_good.txt"), supply)
         path = Path(folder) / "sweep.csv"
-        write_table(path, points)
+        write_table(path, points, ideal_readings(points))
         return path
 
     def test_known_curve(self):

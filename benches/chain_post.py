@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks  # noqa: E402
+from model.channel import Channel  # noqa: E402
+from model.frontend import fit_front_end  # noqa: E402
+
+CYCLES = 64
+FIT_TEMPS = (-10.0, -5.0, 0.0, 5.0, 10.0)
+
+
+def chain_count(text):
+    """The count that the chain deck printed from the result register."""
+    found = re.findall(r"^count\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"chain post: {len(found)} counts printed by the chain deck, one expected")
+    value = blocks.number("chain post", "count", found[0])
+    if value != int(value) or not 0 <= value <= CYCLES:
+        raise SystemExit(f"chain post: count {found[0]} is not a count of {CYCLES} cycles")
+    return int(value)
+
+
+def main():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    found = blocks.environment("chain post", names)
+    folder, header, netlist = (Path(found[name]) for name in names[:3])
+    temp = blocks.number("chain post", "SIGNOFF_TEMP", found["SIGNOFF_TEMP"])
+    supply = blocks.number("chain post", "SIGNOFF_VDD", found["SIGNOFF_VDD"])
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"chain post: {log} does not exist")
+    transistors = chain_count(log.read_text())
+
+    # block simulations at the chain's corner, in a folder of their own
+    blocks_folder = folder / "model"
+    blocks_folder.mkdir(exist_ok=True)
+    try:
+        points = blocks.frontend_sweeps(blocks_folder, header, netlist, (supply,),
+                                        tuple(temp + step for step in FIT_TEMPS))
+        departure = blocks.departure(blocks_folder, header, netlist, supply)
+        channel = Channel(fit_front_end(points), blocks.arrays(blocks_folder, header, netlist, supply),
+                          blocks.ota(blocks_folder, header, netlist, supply, (temp,)),
+                          blocks.comparator(blocks_folder, header, netlist, supply),
+                          {"vs": departure["vs_departure"], "vref": departure["vref_departure"]})
+    except (blocks.SimulationError, ValueError) as error:
+        raise SystemExit(f"chain post: {error}") from None
+
+    model = channel.count(supply, temp, CYCLES)
+    vs, vref = channel.front.at(supply, temp)
+    figures = {
+        "model_count": model,
+        "model_mu": channel.converter(temp).density(vs, vref),
+        "model_diff": model - transistors,
+        "vs_departure_pct": departure["vs_departure"] * 100,
+        "vref_departure_pct": departure["vref_departure"] * 100,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
