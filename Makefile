@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp
+.PHONY: all cosim layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp flow
 
 all: cosim layout
 
@@ -53,6 +53,10 @@ master-curve: all
 
 clean:
 	rm -rf build
+
+# the logic through the stock OpenROAD flow and OpenSTA at the slow and fast corners, in build/flow
+flow:
+	flow/run.sh
 
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES ?= supply loop frontend ota comparator clocks switches
