@@ -35,7 +35,8 @@ The figures below come from `signoff sim signoff/guardtherm.toml BENCH --corner 
 | active_power (chain) | 100 µW | 62.9 µW analog only | | | open, the logic is not counted yet |
 | power_down_current (idle) | 50 nA | 4.9 nA analog only | | | open, the logic is not counted yet |
 | model_agreement, resolution | | | | | open, the model is not built yet |
-| logic_bench, logic_reset, flow rows | | | | | open, not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack, worst of the slow and fast Liberty views (flow, `make flow` at commit f6ffb25) | 0, 0 ns, 0 ns | 0, 292.93 ns, 0.1149 ns | | | met, routed layout of the logic |
+| logic_bench, logic_reset | | | | | open, not built yet |
 | pair_density, drawn core alone (pair, `signoff run signoff/guardtherm_fe.toml` at commit 8e34f51) | 0.15 to 0.85 | 0.325 to 0.587 over all corners | | | met, with DRC and LVS clean |
 
 The OTA's figures come from the ota bench at commit 287f62a, and int_ota has not changed since.
@@ -63,7 +64,7 @@ The open items, with their reasons, are listed in `signoff/pending`, which `make
 
 ## Set-up
 
-The sign-off command `signoff` is a required tool; it is installed on the machines that build this IP, and only a run whose last line reads SIGNOFF PASS is signed off. ngspice with its XSPICE d_cosim bridge to Icarus Verilog, Magic, Netgen, KLayout, Python 3 and the sky130A PDK under `$PDK_ROOT` must also be present.
+The sign-off command `signoff` is a required tool; it is installed on the machines that build this IP, and only a run whose last line reads SIGNOFF PASS is signed off. ngspice with its XSPICE d_cosim bridge to Icarus Verilog, Magic, Netgen, KLayout, Python 3, the sky130A PDK under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD must also be present.
 
 ```
 make
@@ -80,6 +81,7 @@ make test
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make startup-mismatch` | the startup bench with 30 mismatch samples at ss, −20 °C, 1.62 and 1.98 V |
 | `make ramp` | power-on with pd high, and with pd low followed by a pd pulse |
+| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, in `build/flow` |
 
 ![fe_pair layout](doc/fe_pair.png)
 
