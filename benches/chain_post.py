@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import sys
 from pathlib import Path
@@ -27,8 +28,12 @@ def chain_count(text):
 
 def main():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    found = blocks.environment("chain post", names)
-    folder, header, netlist = (Path(found[name]) for name in names[:3])
+    for name in names:
+        if not os.environ.get(name):
+            raise SystemExit(f"chain post: {name} not set; the script runs under signoff")
+    folder, netlist = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"])
+    header = blocks.post_header(folder, os.environ["SIGNOFF_HEADER"])
+    found = {name: os.environ[name] for name in names}
     temp = blocks.number("chain post", "SIGNOFF_TEMP", found["SIGNOFF_TEMP"])
     supply = blocks.number("chain post", "SIGNOFF_VDD", found["SIGNOFF_VDD"])
     log = folder / "run.log"

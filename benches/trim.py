@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import csv
 import os
 import sys
 from pathlib import Path
@@ -57,6 +58,12 @@ def main():
         quiet = trim.figures(readings, master_curve())
     except ValueError as error:
         raise SystemExit(f"trim: {error}") from None
+    with open(folder / "trimmed.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("vdd", "temp", "untrimmed_c", "trimmed_c"))
+        trim_used = trim.Trim(results["trim_gain"], results["trim_offset"])
+        for row in trim.errors(readings, master_curve(), trim_used):
+            writer.writerow([f"{row[0]:g}", f"{row[1]:g}"] + [f"{value:.6f}" for value in row[2:]])
     results["error_noiseless_c"] = quiet["error_c"]
     results["fit_residual_uv"] = channel.front.residual(points) * 1e6
     results["ota_offset_mv"] = channel.otas[trim.TRIM_TEMPS[0]].offset * 1e3

@@ -355,6 +355,31 @@ def environment(bench, names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"
     return found
 
 
+def post_header(folder, header):
+    """The corner's header for a deck's post script.
+
+    signoff 1.6c names header.spice in $SIGNOFF_HEADER for a post script but writes no such file, so
+    the lines that it put ahead of the cells in the deck it ran (run.sp) are copied into one.
+    """
+    header = Path(header)
+    if header.is_file():
+        return header
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise SystemExit(f"post: neither {header} nor {deck} exists")
+    lines = deck.read_text().splitlines()
+    try:
+        end = lines.index(".include cells.spice")
+    except ValueError:
+        raise SystemExit(f"post: {deck} has no '.include cells.spice' line after its header") from None
+    corner = lines[:end]
+    if not any(line.startswith(".temp ") for line in corner) or not any(".include" in line for line in corner):
+        raise SystemExit(f"post: the lines ahead of the cells in {deck} hold no models and temperature")
+    copy = Path(folder) / "post_header.spice"
+    copy.write_text("\n".join(corner) + "\n")
+    return copy
+
+
 def number(bench, name, text):
     try:
         value = float(text)

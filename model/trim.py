@@ -75,6 +75,12 @@ def two_point_trim(low, high, curve):
     return Trim(gain, target_low - gain * low)
 
 
+def errors(readings, curve, trim):
+    """(supply, temperature, untrimmed error, trimmed error) in degC for every reading."""
+    return [(supply, temp, curve.temperature(mu) - temp, curve.temperature(trim.apply(mu)) - temp)
+            for (supply, temp), mu in sorted(readings.items())]
+
+
 def figures(readings, curve, trim_points=None):
     """Trimmed error, untrimmed error and supply shift in degC, and the trim itself.
 

@@ -155,6 +155,19 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(OSError):
             blocks.read_spectrum(CASES / "no_such_file.txt")
 
+    def test_post_header(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / "run.sp").write_text((CASES / "post_run.sp").read_text())
+            header = blocks.post_header(folder, Path(folder) / "header.spice")
+            self.assertEqual(header.read_text().splitlines()[-1], ".param vdd=1.8")
+            self.assertIn(".temp 27", header.read_text())
+            (Path(folder) / "run.sp").write_text((CASES / "post_run_no_cells.sp").read_text())
+            with self.assertRaises(SystemExit):
+                blocks.post_header(folder, Path(folder) / "header.spice")
+            (Path(folder) / "run.sp").unlink()
+            with self.assertRaises(SystemExit):
+                blocks.post_header(folder, Path(folder) / "header.spice")
+
     def test_environment(self):
         with self.assertRaises(SystemExit):
             blocks.environment("test", ("SIGNOFF_NO_SUCH_VARIABLE",))
