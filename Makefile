@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp flow
+.PHONY: all cosim layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp flow plots
 
 all: cosim layout
 
@@ -29,6 +29,12 @@ build/layout/fe_pair_merged.spice: build/layout/fe_pair.gds layout/merge_fingers
 	python3 layout/merge_fingers.py build/extracted/fe_pair.spice $@
 
 layout-png: doc/fe_pair.png
+
+# the datasheet's error and bit-density curves from the trim bench at tt, ss and ff with its 100 samples
+plots: all
+	rm -rf build/plots
+	signoff sim signoff/guardtherm.toml trim -j 4 --out build/plots
+	python3 doc/plots.py build/plots doc
 
 doc/fe_pair.png: build/layout/fe_pair.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@

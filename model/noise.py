@@ -82,15 +82,16 @@ def flicker_part(spectrum):
 def record(spectra, arrays, temp, cycles, generator, low):
     """Noise of every source for a record of cycles.
 
-    spectra holds the .noise densities of vs, vref and the OTA's input. The OTA's white noise is
-    folded into each cycle over its closed-loop noise bandwidth, spectra['ota_bandwidth'] in Hz.
+    spectra holds the .noise densities of vs, vref and the OTA's input, and the OTA's closed-loop
+    -3 dB frequency in Hz as 'ota_bandwidth'. The OTA's white noise is folded into each cycle.
     The sampled charge is referred to vs through the input arrays: each array samples twice a cycle
     and every top plate once.
     """
     vs = sequence(spectra["vs"], cycles, generator, low)
     vref = sequence(spectra["vref"], cycles, generator, low)
     ota = sequence(flicker_part(spectra["ota"]), cycles, generator, low)
-    ota += generator.standard_normal(cycles) * math.sqrt(white(spectra["ota"]) * spectra["ota_bandwidth"])
+    # a first-order closed loop has a noise bandwidth of pi/2 times its -3 db frequency
+    ota += generator.standard_normal(cycles) * math.sqrt(white(spectra["ota"]) * math.pi / 2 * spectra["ota_bandwidth"])
 
     kelvin = temp + 273.15
     input_total = arrays.input_p + arrays.input_n

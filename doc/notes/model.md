@@ -1,0 +1,68 @@
+# Model of error and noise
+
+The model converts ΔVGS and VGS1 into a count cycle by cycle, as the converter does, with the error terms of the blocks and with noise from `.noise`. It is written in Python under `model/`, and it has no parameter of its own apart from the nominal unit capacitor, the clock period and the interval between trim insertions. Every other number comes from block simulations that the bench itself runs at its corner, and for the trim bench at its mismatch sample, through signoff's header and netlist. No bench reads another bench's results, and nothing is cached.
+
+## Equations
+
+The front end is represented by fits of its DC sweep over −20 to 80 °C in steps of 5 °C at each supply:
+
+    ΔVGS(T) = a0 + a1·T + a2·T² + a3·T³
+    VGS1(T) = b0 + b1·T + b2·T² + b3·T³
+
+The cubic leaves at most 13 µV of residual on the extracted core under mismatch (trim bench, `fit_residual_uv`).
+
+Each cycle the integrator output u, taken as the comparator's differential input, moves by
+
+    u ← (1 − λ)·u + (1 − γ)·[Cin·(vs' + 2·s·Vos) − b·Cfb·vref'] / Cint
+    b = 1 when u > u_trip
+
+| symbol | meaning |
+|---|---|
+| vs' = ΔVGS·(1 + d_vs), vref' = VGS1·(1 + d_ref) | end-of-phase samples, departing from DC by the charge that the arrays draw |
+| Cin = (C3p + C3n)/2 | input arrays |
+| Cfb = ((C5p − C4p) + (C5n − C4n))/2 | net feedback, nominally C, with the 5C/4C mismatch |
+| Cint, Cs | integrating capacitor, and the arrays that meet the summing node (12C nominal) |
+| λ = Cs/(Cint·A), γ = (1 + Cs/Cint)/A | leak and gain error of an integrator whose OTA has gain A |
+| Vos, s | OTA input offset, chop sign (+1 in the first half of the conversion, −1 in the second) |
+| u_trip | comparator's trip point |
+
+The count is the number of cycles with b = 1 over 2^osr cycles from a reset integrator, and the reading is count/2^osr.
+
+Noise adds sequences with one value a cycle: the front end's noise on vs and on vref, the OTA's input noise (added to Vos, so it is chopped), and the sampled kT/C charge referred to vs. The front end's and the OTA's sequences are shaped in frequency by their `.noise` densities up to half the clock, with 1/f noise extended below the lowest simulated frequency. Below the record's lowest bin, the 1/f noise down to a stated frequency changes little over the record and is added as one constant. The OTA's white noise is folded into each cycle over its closed-loop noise bandwidth, π/2 times the −3 dB frequency of the integrating phase. The sampled charge counts both ends of each input array, every top plate once, and both feedback arrays when b = 1. Every noise figure is an estimate from `.noise`, because ngspice's devices are silent in a transient.
+
+## Block simulations
+
+| parameter | block simulation (`model/blocks.py`) |
+|---|---|
+| ΔVGS(T), VGS1(T) | the front end alone, DC sweep of temperature at each supply from a seeded operating point, every point checked to be running |
+| d_vs, d_ref | the front end, clkgen and the sampler clocked for 6.2 µs with alternating decisions and the summing nodes held at 0.95 V, end-of-phase samples from 4 µs |
+| C3, C5, C4 and Cint of each side | the sampler with its phases held by DC sources, AC current at 1 MHz into each summing node from vs, vref and the outputs |
+| A, Vos, closed-loop bandwidth, input noise | int_ota with the sampler in phase 2 and the comparator's load; Vos from the operating point with the outputs tied back to the inputs, A at 10 Hz and the bandwidth from a probe in series with the positive input, `.noise` referred to that probe with the sparse solver |
+| u_trip | the comparator strobed at 10 MHz under a differential ramp from −50 to +50 mV, 2 mV a strobe |
+| noise of vs and vref | the front end's `.noise` from 0.1 Hz to 1 MHz with the sparse solver |
+
+KLU gives wrong `.noise` results, so the noise decks select the sparse solver. The DC paths that hold the OTA's summing nodes and its common-mode control node are noiseless resistors, so only the circuit's own devices make noise.
+
+## Benches that run the model
+
+| bench | what it simulates | what it prints |
+|---|---|---|
+| trim (command, 100 mismatch samples at tt, ss and ff) | front-end sweeps at 1.62, 1.8 and 1.98 V, arrays, comparator, OTA and front-end noise at 25 and 70 °C | error_c, untrimmed_c, supply_shift_c and the parameters |
+| noise (command, at each corner's own temperature and supply) | front-end sweep about the corner's temperature, arrays, comparator, OTA and front-end noise | resolution_c, the noise in µV, the OTA's gain and the integrator's leak |
+| chain (post script, at the chain's corner) | front-end sweep about the corner's temperature, departure, arrays, comparator, OTA | model_count, model_diff and the departures |
+
+The trim bench converts every point for 8192 cycles without noise. The trim itself is taken from the average of 32 noisy conversions at each trim point, seeded by the sample and the trim temperature, with 1/f noise down to one over the interval between the two trim insertions, taken as one hour. The trimmed error is then judged at every temperature and supply, so the trim-point noise appears in it. The OTA's gain and offset are taken at 25 and 70 °C and held beyond them. The departure is not simulated in the trim bench, because its transient takes 33 s a run against about 5 s for the rest of the bench. As a gain on ΔVGS and vref it is removed by the two-point trim apart from its change over temperature. It is listed in `signoff/pending`.
+
+The noise bench runs 64 back-to-back conversions of 8192 cycles at the corner's own temperature (27 °C at tt) and divides their standard deviation by the reading's slope, taken from the noiseless model over ±5 °C. The departure is left out there, because it scales the reading and the slope alike.
+
+## Not modelled
+
+- The OTA's settling in phase 2, which the settling bench shows within 0.1 % in 168 ns at ss.
+- Charge injection of the switches. Its mismatch part is a fixed offset of the integrator each cycle, which the trim removes.
+- The comparator's noise.
+- The departure in the trim bench, as above.
+
+## Design failures
+
+- The OTA's offset was first read with 1 TΩ resistors closing the DC loop, as in the OTA bench. Under mismatch the switches' leakage through them moved the outputs by up to 110 mV, and the model read that as the OTA's offset. The outputs are now tied back to the inputs through 1 Ω for the operating point, and the 1 TΩ paths are restored for the AC and noise analyses.
+- signoff gives a post script a header path that it never writes. The chain's post script copies the lines ahead of the cells in signoff's own deck instead.
