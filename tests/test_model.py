@@ -1,5 +1,8 @@
 import math
+import os
 import statistics
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -15,7 +18,11 @@ from model.noise import BOLTZMANN, Spectrum, record, sequence
 from model.sweep import Point
 from model.trim import SUPPLIES, Curve, figures
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import chain_post  # noqa: E402
 VREF = 0.45
 
 
@@ -173,6 +180,24 @@ class Parsing(unittest.TestCase):
             blocks.environment("test", ("SIGNOFF_NO_SUCH_VARIABLE",))
         with self.assertRaises(SystemExit):
             blocks.number("test", "SIGNOFF_SEED", "one")
+
+
+class Benches(unittest.TestCase):
+    def test_chain_count(self):
+        self.assertEqual(chain_post.chain_count("mu_dc = 4.3e-01\ncount = 2.8000000000e+01\n"), 28)
+        for text in ("count = 2.85e+01\n", "count = 2.8e+01\ncount = 2.8e+01\n", "count = 6.5e+01\n",
+                     "count = twenty\n", "mu_dc = 0.43\n"):
+            with self.subTest(text=text), self.assertRaises(SystemExit):
+                chain_post.chain_count(text)
+
+    def test_missing_environment(self):
+        environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        for script in ("chain_post.py", "noise.py", "trim.py"):
+            with self.subTest(script):
+                result = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment,
+                                        capture_output=True, text=True, timeout=60)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("SIGNOFF_DIR", result.stderr)
 
 
 class Trimming(unittest.TestCase):
