@@ -4,15 +4,28 @@ BENCH ?= chain
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp
+.PHONY: all cosim gates layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp
 
-all: cosim layout
+all: cosim gates layout
 
 cosim: build/cosim/tsense_ctrl.vvp
 
 build/cosim/tsense_ctrl.vvp: rtl/tsense_ctrl.sv benches/tsense_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+# the post scripts of the chain and idle benches simulate this netlist on the kit's cell subcircuits
+gates: build/logic/tsense_ctrl_gates.spice
+
+build/logic/tsense_ctrl.json: rtl/tsense_ctrl.sv logic/synth.tcl $(LIBERTY)
+	mkdir -p $(@D)
+	yosys -q -l build/logic/yosys.log -c logic/synth.tcl
+
+build/logic/tsense_ctrl_gates.spice: build/logic/tsense_ctrl.json logic/netlist.py $(CELL_SPICE)
+	python3 logic/netlist.py $< $(CELL_SPICE) tsense_ctrl_gates $@
 
 layout: build/layout/fe_pair.gds build/layout/fe_pair_merged.spice
 
