@@ -10,7 +10,7 @@ vpd pd_src 0 pwl(0 0 0.1u 0 0.105u {vccd} 2.1u {vccd} 2.105u 0)
 rpd pd_src pd 1k
 
 .control
-save v(clkg) v(pd) v(rst) v(chop) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd) i(vdda) i(vccd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
+save v(clkg) v(pd) v(b) v(osr3) v(osr2) v(osr1) v(osr0) v(rst) v(chop) v(done) v(vs) v(vref) v(vcm) v(outp) v(outn) v(vdda) v(vccd) i(vdda) i(vccd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13)
 tran 2n 100.4u
 let half = v(vccd)[0] / 2
 
@@ -31,7 +31,7 @@ let vocm_mv = ((outp_first + outn_first) / 2 - vcm_first) * 1000
 print vocm_mv
 
 * analog supply power from pd release to done, and over the settle and the counting apart
-* the logic is cosimulated, so it draws nothing here and active_uw waits for its gate netlist
+* the logic is cosimulated and draws nothing here, so the post script adds its gate netlist's power
 meas tran t_pd when v(pd)=half fall=1
 meas tran idda avg i(vdda) from=$&t_pd to=$&t_done
 meas tran iccd avg i(vccd) from=$&t_pd to=$&t_done
@@ -56,5 +56,11 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
 end
 let count_error = count - 64 * mu_dc
 print count mu_dc count_error
+
+* what the logic sees, for the post script's simulation of its gate netlist
+set wr_singlescale
+set wr_vecnames
+wrdata logic_waves.txt v(clkg) v(pd) v(b) v(osr3) v(osr2) v(osr1) v(osr0) v(vccd)
+print t_pd t_done analog_uw > logic_window.txt
 .endc
 .end

@@ -9,7 +9,7 @@ vpd pd_src 0 pwl(0 {vccd} 2.1u {vccd} 2.105u 0 100.6u 0 100.605u {vccd})
 rpd pd_src pd 1k
 
 .control
-save v(clkg) v(done) i(vdda) i(vccd) v(vdda) v(vccd)
+save v(clkg) v(done) v(pd) v(b) v(osr3) v(osr2) v(osr1) v(osr0) i(vdda) i(vccd) v(vdda) v(vccd)
 tran 2n 130.6u
 let half = v(vccd)[0] / 2
 
@@ -24,12 +24,21 @@ let clkg_swing_mv = (clkg_max - clkg_min) * 1000
 print clkg_swing_mv
 
 * every supply from 20 us after power-down
-* the logic is cosimulated, so pd_na waits for its gate netlist on the cell models
-meas tran idda avg i(vdda) from=120.6u to=130.6u
-meas tran iccd avg i(vccd) from=120.6u to=130.6u
+* the logic is cosimulated and draws nothing here, so the post script adds its gate netlist's current
+let pd_from = 120.6e-6
+let pd_to = 130.6e-6
+meas tran idda avg i(vdda) from=$&pd_from to=$&pd_to
+meas tran iccd avg i(vccd) from=$&pd_from to=$&pd_to
 let analog_pd_na = -(idda + iccd) * 1e9
 let pd_vdda_na = -idda * 1e9
 let pd_vccd_na = -iccd * 1e9
 print analog_pd_na pd_vdda_na pd_vccd_na
+
+* what the logic sees, for the post script's simulation of its gate netlist
+meas tran t_pd when v(pd)=half rise=1
+set wr_singlescale
+set wr_vecnames
+wrdata logic_waves.txt v(clkg) v(pd) v(b) v(osr3) v(osr2) v(osr1) v(osr0) v(vccd)
+print t_pd pd_from pd_to analog_pd_na > logic_window.txt
 .endc
 .end
