@@ -27,7 +27,7 @@ First review
      - blocker
      - A static gate of clk and pd in clkgen clocks both the logic and the phases. Both power
        rows count the logic on transistors once its gate netlist exists.
-     - idle bench, power-down entered from a finished conversion: pd_na from every supply without the logic 3.5 nA, clkg swing 0.01 mV over 10 µs (schematic, tt). The logic is not yet counted, so the row is open.
+     - idle bench, power-down entered from a finished conversion: pd_na from every supply without the logic 3.5 nA, clkg swing 0.01 mV over 10 µs (schematic, tt). With the logic's gate netlist on the kit's cell SPICE simulated by the post script from the deck's waveforms, pd_na is 7.32 nA, of which the logic 2.41 nA, and the chain's active power 64.60 µW, of which the logic 1.74 µW (tt, logic power notes).
    * - D2
      - Each phase the input array draws 3C·vs from vs, which recovers through the slow v2
        node. With 50 fF units and a 1 µA core the end-of-phase ΔVGS sat 3.5 % above DC.
@@ -158,8 +158,9 @@ fe_pair extracted, unless the entry names another run.
      - Active power is averaged from pd release to done, and the chain prints the settle and the
        counting apart. The channel notes state the settle current and its cause.
      - chain at tt, analog part from pd release to done: 62.9 µW, of which the settle 71.0 µW
-       (39.0 µA from vdda) and the counting 46.3 µW (25.3 µA). The logic is not counted yet, so
-       the active_power row stays open.
+       (39.0 µA from vdda) and the counting 46.3 µW (25.3 µA). The post script adds the logic's
+       gate netlist over the same window: 1.74 µW, so active_uw is 64.60 µW (tt, logic power
+       notes).
    * - R6
      - The trimmed-error budget reached 2.45 °C only by cutting trim-point noise. About 0.07 °C
        rms of 1/f noise survives 32 averaged conversions and is multiplied by √5 at −20 °C.

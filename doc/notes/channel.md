@@ -31,6 +31,8 @@ Active power is averaged from the release of pd to done. In the 64-cycle chain t
 | settle | 71.0 µW | 39.0 µA | 33.7 µW | 133.4 µW |
 | counting | 46.3 µW | 25.3 µA | 30.7 µW | 68.2 µW |
 
+The logic's gate netlist on the kit's cell SPICE adds 1.74 µW at tt over the same window, so the active power is 64.60 µW (logic power notes).
+
 The settle draws about 14 µA more from vdda than the counting at tt, and twice the counting's power at ff. With the integrator reset and the netlist exactly symmetric, the comparator sees zero input through the whole settle and its StrongARM outputs rest near mid-rail during the strobe, so the latch conducts from vdda to vss. In the settling bench the comparator drew about 32 µA in that state. The chain does not probe the comparator's own current, so the split above is from the supplies alone. Offset and noise resolve the latch in silicon. The current is counted all the same. In an 8192-cycle conversion the settle is 1.5 % of the window.
 
 ## Design failures
@@ -45,7 +47,7 @@ The settle draws about 14 µA more from vdda than the counting at tt, and twice 
 
 ## Open points
 
-- The chain takes 17.6 to 18.5 minutes at each corner with eight simulations sharing the machine (commit a7c8b59), over the 10 minutes planned. Before the drawn fe_pair it took 9.3 minutes at tt on an idle machine. Magic's own netlist of fe_pair, with every finger and dummy a device, took the chain past its 30-minute limit, so the configurations simulate that netlist with its parallel fingers merged (layout notes). About 44 % of its time points are rejected and retried, mostly around the clock edges. Relaxing chgtol, or a larger reltol with a longer maximum step, halved the time but brought back wrong comparator decisions in the density bench at tt, so the default tolerances are kept.
+- The chain takes 17.6 to 18.5 minutes at each corner with eight simulations sharing the machine (commit a7c8b59), over the 10 minutes planned. At tt its post script then simulates the logic's gate netlist for 20.1 minutes on one core (logic power notes), and the bench's limit is now 60 minutes. Before the drawn fe_pair it took 9.3 minutes at tt on an idle machine. Magic's own netlist of fe_pair, with every finger and dummy a device, took the chain past its 30-minute limit, so the configurations simulate that netlist with its parallel fingers merged (layout notes). About 44 % of its time points are rejected and retried, mostly around the clock edges. Relaxing chgtol, or a larger reltol with a longer maximum step, halved the time but brought back wrong comparator decisions in the density bench at tt, so the default tolerances are kept.
 - The output common mode at the first counted edge is 5.2 mV from vcm at ff (chain, commit a7c8b59), over the 5 mV budget, against 1.8 mV at tt and 2.5 mV at ss.
 - The end-of-phase vref departs from its DC value by up to 0.17 % at ss, 80 °C (density), against the 0.1 % budget. Its dependence on b stays under 0.007 %, so the error is a gain term that the trim removes.
 - With the integrator reset and an exactly symmetric netlist, the comparator sees zero input during the settle and its StrongARM outputs can rest near mid-rail for the whole strobe, drawing about 32 µA (settling bench). Offset and noise resolve this in silicon. The active-power window includes the settle (see Active power).
