@@ -2,11 +2,13 @@
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from logic import power  # noqa: E402
 from model import blocks  # noqa: E402
 from model.channel import Channel  # noqa: E402
 from model.frontend import fit_front_end  # noqa: E402
@@ -26,22 +28,8 @@ def chain_count(text):
     return int(value)
 
 
-def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    for name in names:
-        if not os.environ.get(name):
-            raise SystemExit(f"chain post: {name} not set; the script runs under signoff")
-    folder, netlist = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"])
-    header = blocks.post_header(folder, os.environ["SIGNOFF_HEADER"])
-    found = {name: os.environ[name] for name in names}
-    temp = blocks.number("chain post", "SIGNOFF_TEMP", found["SIGNOFF_TEMP"])
-    supply = blocks.number("chain post", "SIGNOFF_VDD", found["SIGNOFF_VDD"])
-    log = folder / "run.log"
-    if not log.is_file():
-        raise SystemExit(f"chain post: {log} does not exist")
-    transistors = chain_count(log.read_text())
-
-    # block simulations at the chain's corner, in a folder of their own
+def model_figures(folder, header, netlist, temp, supply, transistors):
+    """The model's 64-cycle count from block simulations at the chain's corner, in a folder of their own."""
     blocks_folder = folder / "model"
     blocks_folder.mkdir(exist_ok=True)
     try:
@@ -57,13 +45,41 @@ def main():
 
     model = channel.count(supply, temp, CYCLES)
     vs, vref = channel.front.at(supply, temp)
-    figures = {
+    return {
         "model_count": model,
         "model_mu": channel.converter(temp).density(vs, vref),
         "model_diff": model - transistors,
         "vs_departure_pct": departure["vs_departure"] * 100,
         "vref_departure_pct": departure["vref_departure"] * 100,
     }
+
+
+def logic_figures():
+    try:
+        return power.chain()
+    except power.Failure as error:
+        raise SystemExit(f"chain post: {error}") from None
+
+
+def main():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    for name in names:
+        if not os.environ.get(name):
+            raise SystemExit(f"chain post: {name} not set; the script runs under signoff")
+    folder, netlist = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"])
+    header = blocks.post_header(folder, os.environ["SIGNOFF_HEADER"])
+    temp = blocks.number("chain post", "SIGNOFF_TEMP", os.environ["SIGNOFF_TEMP"])
+    supply = blocks.number("chain post", "SIGNOFF_VDD", os.environ["SIGNOFF_VDD"])
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"chain post: {log} does not exist")
+    transistors = chain_count(log.read_text())
+
+    # the logic's gate netlist takes far longer than the model's blocks, so both run at once
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logic = pool.submit(logic_figures)
+        model = pool.submit(model_figures, folder, header, netlist, temp, supply, transistors)
+        figures = {**model.result(), **logic.result()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -373,6 +373,9 @@ def post_header(folder, header):
     except ValueError:
         raise SystemExit(f"post: {deck} has no '.include cells.spice' line after its header") from None
     corner = lines[:end]
+    for line in corner[1:]:
+        if not line.startswith(("*", ".param", ".include", ".lib", ".option", ".temp")):
+            raise SystemExit(f"post: {line!r} ahead of the cells in {deck} is not a model, parameter or option line")
     if not any(line.startswith(".temp ") for line in corner) or not any(".include" in line for line in corner):
         raise SystemExit(f"post: the lines ahead of the cells in {deck} hold no models and temperature")
     copy = Path(folder) / "post_header.spice"
