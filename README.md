@@ -16,51 +16,32 @@ guardtherm is a temperature-sensor IP for SKY130 that uses no bipolar junction, 
 
 ## Results
 
-The figures below come from `signoff sim signoff/guardtherm.toml BENCH --corner X` at commit a7c8b59 (the design as it stands), one bench at one corner. fe_pair is drawn, and its extracted netlist (Magic's, with the parallel fingers merged) is simulated in every bench. fe_core, fe_amp and the converter are schematics with estimated wire loads. The trim bench converts through the model's ideal incremental modulator, so its figures do not yet carry the model's error and noise terms.
+The datasheet, `doc/datasheet.md`, gives every figure with its conditions, source and run. The rows of the specification stand as follows, from `signoff sim signoff/guardtherm.toml BENCH` one bench at a time. fe_pair is drawn, and its extracted netlist (Magic's, with the parallel fingers merged) is simulated in every bench. fe_core, fe_amp and the converter are schematics with estimated wire loads, and the logic is its gate netlist on the kit's cell SPICE in both power rows.
 
-| row | limit | tt | ss | ff | status |
+| row | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| conversion_typical, count less 64·μ (chain) | ±2 counts | 0.39 | | | met |
-| conversion, count less 64·μ (chain) | ±2 counts | 0.39 | 0.22 | 0.46 | met |
-| trimmed_error, 100 samples (trim) | ±2.5 °C | −0.14 to 0.23 | −0.28 to 0.09 | 0.25 to 1.11 | met, ideal modulator |
-| trimmed_error_stretch (trim) | ±2.0 °C | as above | | | met, ideal modulator |
-| untrimmed_spread, 3σ about the mean (trim) | none | −7.84 to 7.66 °C | −11.97 to 0.35 °C | 0.34 to 11.29 °C | printed |
-| bit_density μ (density, −20 and 80 °C, 1.62 and 1.98 V) | 0.15 to 0.85 | 0.335 to 0.572 | 0.326 to 0.556 | 0.343 to 0.589 | met |
-| startup, settle of ΔVGS to 25 µV (startup) | 50 µs | | 38.65 µs | | met |
-| loop_phase_margin (loop) | 45° | 64.2° | 61.8° | 65.4° | met |
-| opamp_offset_sigma, 100 samples (offset) | 0.5 mV | 0.396 mV | | | met |
-| dvgs_supply_shift, project's own row (supply, −20, 27 and 80 °C) | ±0.2 mV | 0.005 to 0.022 mV | 0.002 to 0.020 mV | 0.009 to 0.024 mV | met |
-| ota_phase_margin (ota) | 45° | 81.4° | 81.0° | 80.9° | met |
-| cmfb_phase_margin (ota) | 45° | 89.2° | 86.4° | 89.6° | met |
-| active_power (chain) | 100 µW | 64.60 µW | | | met, logic on the kit's cell SPICE |
-| power_down_current (idle) | 50 nA | 7.32 nA | | | met, logic on the kit's cell SPICE |
-| model_agreement, resolution | | | | | open, the model is not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack, worst of the slow and fast Liberty views (flow, `make flow` at commit f6ffb25) | 0, 0 ns, 0 ns | 0, 292.93 ns, 0.1149 ns | | | met, routed layout of the logic |
-| logic_bench, logic_reset | | | | | open, not built yet |
-| pair_density, drawn core alone (pair, `signoff run signoff/guardtherm_fe.toml` at commit 8e34f51) | 0.15 to 0.85 | 0.325 to 0.587 over all corners | | | met, with DRC and LVS clean |
+| conversion_typical and conversion, count less 64·μ | ±2 counts | 0.39 | 0.22 | 0.46 | chain at f9f3dcb |
+| model_agreement, the model's count less the transistors' | ±2 counts | 0 | 0 | 0 | model against chain at f9f3dcb |
+| trimmed_error, 100 samples | ±2.5 °C | −0.16 to 0.24 | −0.29 to 0.13 | 0.21 to 1.02 | model, trim at f9f3dcb |
+| trimmed_error_stretch | ±2.0 °C | met | met | met | same |
+| untrimmed_spread, 3σ about the mean | printed | −7.78 to 7.74 °C | −11.70 to 0.16 °C | 0.06 to 11.61 °C | same |
+| resolution, rms of an 8192-cycle conversion | 0.2 °C | 0.066 °C | 0.073 °C | 0.061 °C | model with noise from .noise, noise at f9f3dcb |
+| bit_density μ, −20 and 80 °C, 1.62 and 1.98 V | 0.15 to 0.85 | 0.335 to 0.572 | 0.326 to 0.556 | 0.343 to 0.589 | density at a7c8b59 |
+| startup, ΔVGS within 25 µV | 50 µs | | 38.65 µs | | startup at a7c8b59 |
+| loop_phase_margin | 45° | 64.2° | 61.8° | 65.4° | loop at a7c8b59 |
+| opamp_offset_sigma, 100 samples | 0.5 mV | 0.396 mV | | | offset at a7c8b59 |
+| ota_phase_margin and cmfb_phase_margin | 45° | 81.4° and 89.2° | 81.0° and 86.4° | 80.9° and 89.6° | ota at 287f62a |
+| active_power, pd release to done | 100 µW | 64.6 µW | | | chain at f9f3dcb |
+| power_down_current | 50 nA | 7.3 nA | | | idle at f9f3dcb |
+| logic_bench and logic_reset | 0 and 0 | 0 and 0 | | | logic at f9f3dcb, Icarus |
+| flow_violations, flow_setup_slack and flow_hold_slack, worst of the slow and fast views | 0, 0 ns, 0 ns | 0, 292.9 ns, 0.115 ns | | | flow at f9f3dcb, routed logic |
+| dvgs_supply_shift, the project's own row | ±0.2 mV | 0.005 to 0.022 mV | 0.002 to 0.020 mV | 0.009 to 0.024 mV | supply at a7c8b59 |
+| integrator_leak, the project's own row | 5e-4 a cycle | 1.9e-4 | 2.1e-4 | 2.0e-4 | model, noise at f9f3dcb |
+| pair_density, drawn core alone | 0.15 to 0.85 | 0.325 to 0.587 over all corners | | | `signoff run signoff/guardtherm_fe.toml`, with DRC and LVS clean |
 
-The OTA's figures come from the ota bench at commit 287f62a, and int_ota has not changed since. The two power rows come from the chain and idle benches at tt with their post scripts, which simulate the logic's gate netlist on the kit's cell SPICE (logic power notes). Of the active power the logic draws 1.74 µW and the analog part 62.87 µW, and of the power-down current the logic draws 2.41 nA and the analog part 4.91 nA. The kit's cells carry no junction areas, which leaves the logic's active power about 13 % low.
+The circuits and benches behind the runs at a7c8b59 and 287f62a have not changed since. The trim bench leaves out the end-of-phase departure of vs and vref, which is listed in `signoff/pending` with the other open items. `make test` prints that list.
 
-Other figures of the same runs:
-
-| figure | bench | tt | ss | ff |
-|---|---|---|---|---|
-| μ at the operating point | chain | 0.4313 | 0.3247 | 0.5866 |
-| count of 64 | chain | 28 | 21 | 38 |
-| analog power, pd release to done | chain | 62.9 µW | 32.7 µW | 111.9 µW |
-| of which the settle, and the counting | chain | 71.0 and 46.3 µW | 33.7 and 30.7 µW | 133.4 and 68.2 µW |
-| output common mode at the first counted edge, less vcm | chain | 1.8 mV | 2.5 mV | 5.2 mV |
-| chop toggled at counted cycle | chain | 32 | 32 | 32 |
-| sampled μ less μ at DC | density | +0.31 to +0.44 % | +0.29 to +0.52 % | +0.31 to +0.38 % |
-| sampled vref less vref at DC | density | +0.09 to +0.12 % | +0.09 to +0.14 % | +0.07 to +0.09 % |
-| op amp gain | loop | 83.6 dB | 82.9 dB | 82.6 dB |
-| loop crossover | loop | 0.16 MHz | 0.13 MHz | 0.20 MHz |
-| change of the trimmed reading from 1.8 V to 1.62 or 1.98 V, 100 samples | trim | ±0.065 °C | ±0.067 °C | ±0.063 °C |
-| area of the drawn fe_pair | guardtherm_fe | 5,782 µm² | | |
-| gated clock swing in power-down | idle | 0.014 mV | | |
-| start-up under mismatch, 30 samples at −20 °C, 1.62 and 1.98 V (`make startup-mismatch`) | startup | | 32.7 to 50.15 µs and 15.1 to 48.1 µs, one sample over 50 µs | |
-
-The open items, with their reasons, are listed in `signoff/pending`, which `make test` prints.
+Four planted faults are [[fault]] entries, each a patch applied to a copy: `miller_to_ground` (caught by loop_phase_margin), `ota_sink_length` (the OTA's gain falls in the model's block simulation, caught by integrator_leak), `chop_late` (caught by logic_bench) and, in the drawn core's configuration, `floating_mn2` (refused by the extraction match of `make layout`).
 
 ## Set-up
 
@@ -82,6 +63,8 @@ make test
 | `make startup-mismatch` | the startup bench with 30 mismatch samples at ss, −20 °C, 1.62 and 1.98 V |
 | `make ramp` | power-on with pd high, and with pd low followed by a pd pulse |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, in `build/flow` |
+| `make gates` | the logic's gate netlist on the kit's cell SPICE, in `build/logic`, for the power rows |
+| `make plots` | the trim bench at tt, ss and ff with its samples, then `doc/trimmed_error.png` and `doc/bit_density.png` |
 
 ![fe_pair layout](doc/fe_pair.png)
 
@@ -98,7 +81,7 @@ make test
 | sampler | ip/sampler.sp | transmission-gate switches, cap_mim_m3_1 units of 25 fF: input arrays 3C, feedback arrays 5C and 4C, Cint = 8C a side, reset switches |
 | clkgen | ip/clkgen.sp | clock gate of clk and pd, non-overlapping phases with early phases, complements, feedback gating by b, strobe, reset drive |
 | tsense | ip/tsense.sp | the analog top, wiring only |
-| model | model/ | ideal first-order incremental modulator, two-point trim and master curve (generated by `make master-curve`) |
+| model | model/ | the model of error and noise (front-end fits, converter with its error terms, noise from .noise), its block simulations, the two-point trim and the master curve (generated by `make master-curve`) |
 | tsense_ctrl | rtl/tsense_ctrl.sv | power-down synchroniser, 128-cycle settle, 2^osr counted decisions with the chop at the half, result register |
 | logic power | logic/ | synthesis script, gate netlist writer and the post scripts' simulation of the gate netlist on the kit's cell SPICE |
 

@@ -55,6 +55,24 @@ The trim bench converts every point for 8192 cycles without noise. The trim itse
 
 The noise bench runs 64 back-to-back conversions of 8192 cycles at the corner's own temperature (27 °C at tt) and divides their standard deviation by the reading's slope, taken from the noiseless model over ±5 °C. The departure is left out there, because it scales the reading and the slope alike.
 
+## Results
+
+The extracted fe_pair and the other cells as schematics, at commit f9f3dcb.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| model_count against the chain's count, 64 cycles | 28 against 28 | 21 against 21 | 38 against 38 | chain, `--corner C -j 1 --out build/final_chain_C` |
+| model_mu, with the departures | 0.4330 | 0.3260 | 0.5884 | same |
+| vs_departure_pct, vref_departure_pct | 0.444, 0.069 | 0.454, 0.044 | 0.391, 0.080 | same |
+| resolution_c | 0.066 | 0.073 | 0.061 | noise, `--out build/final_noise` |
+| frontend_noise_uv, vref_noise_uv, 0.1 Hz to 1 kHz | 8.7, 11.6 | 8.3, 10.9 | 9.1, 12.2 | same |
+| ota_noise_uv, 0.1 Hz to 1 kHz | 41.3 | 40.4 | 43.9 | same |
+| ota_gain_db, leak_per_cycle | 78.0, 1.9e-4 | 77.2, 2.1e-4 | 77.4, 2.0e-4 | same |
+
+The trim bench's figures are in the trim notes.
+
+The project's own row `integrator_leak` holds the leak a cycle under 5e-4, the leak of a 70 dB OTA with these arrays. The planted fault `ota_sink_length` draws the OTA's common-mode sinks at the minimum length. On a patched copy of commit 9a8d5ca the noise bench then printed an OTA gain of 64.8 dB at ff and a leak of 7.2e-4 to 8.7e-4 at the three corners, and the resolution rose to 0.16 to 0.20 °C.
+
 ## Not modelled
 
 - The OTA's settling in phase 2, which the settling bench shows within 0.1 % in 168 ns at ss.

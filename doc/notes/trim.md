@@ -6,12 +6,13 @@ The trim bench is a command bench (`python3 benches/trim.py`) on the cells fe_pa
 
 Every point is checked to be running before anything is computed from it. A point is running when vs is above 0.8 (kT/q) ln 8 and v2 - v1 is within 20 mV, so the loop is closed. A point that is not running is printed with its vs and v2 - v1 and fails the run, as does an ngspice error, a missing sweep file or a line that does not parse. The sweeps are written to `sweep.csv` in the run folder, with vs, vref, v1, v2, μ and the converted μ for every point.
 
-The model's `trim` module then works on each sample as follows:
+The same run then simulates the sampler's arrays, the comparator's trip point, the integrator OTA's gain, offset and input noise at 25 and 70 °C, and the front end's noise at 25 and 70 °C at 1.8 V, each from the corner's header under the same mismatch sample (model notes). The readings come from the model:
 
-1. μ = 3 vs / vref at every point.
-2. Each μ is converted by an ideal first-order incremental modulator of 8192 cycles started from a reset integrator (`model/modulator.py`), and the reading is the count of ones over 8192.
-3. A gain and an offset on the reading are chosen so that the readings at 25 and 70 C at 1.8 V land exactly on the master curve's bit densities at those temperatures. A reading at 70 C that is not above the one at 25 C fails the run, since it means swapped trim points or a dead sensor.
-4. The trimmed reading goes through the master curve to give a temperature.
+1. ΔVGS and VGS1 are fitted by a cubic in temperature at each supply.
+2. Every point is converted by the model for 8192 cycles from a reset integrator, without noise, with the arrays' capacitances, the OTA's finite gain and chopped offset and the comparator's trip point. The reading is the count of ones over 8192.
+3. At each trim temperature, 25 and 70 °C at 1.8 V, the trim reading is the average of 32 back-to-back noisy conversions, seeded by the sample and the temperature, with 1/f noise down to one over an hour between the two insertions.
+4. A gain and an offset on the reading are chosen so that the two trim readings land exactly on the master curve's bit densities at those temperatures. A reading at 70 °C that is not above the one at 25 °C fails the run, since it means swapped trim points or a dead sensor.
+5. The trimmed reading of every point goes through the master curve to give a temperature, and `trimmed.csv` in the run folder holds the error of every point before and after the trim.
 
 | figure | definition |
 |---|---|
@@ -19,11 +20,13 @@ The model's `trim` module then works on each sample as follows:
 | untrimmed_c | the same for the master curve applied to the untrimmed reading |
 | supply_shift_c | trimmed temperature at 1.62 or 1.98 V less the one at 1.8 V and the same temperature, largest magnitude with its sign |
 | error_1v8_c | error_c over the 1.8 V points alone |
+| error_noiseless_c | error_c with the trim taken from noiseless readings |
 | trim_gain, trim_offset | the trim on the reading |
+| fit_residual_uv, ota_offset_mv, comparator_trip_mv, feedback_error_pct | the cubic fit's worst residual, the OTA's offset at 25 °C, the comparator's trip point, and the net feedback capacitance against a third of the input array's |
 
 ## Master curve
 
-The master curve is T = c0 + c1 x + c2 x², with x = μ/(1 + μ), which is 3 ΔVGS/(VGS1 + 3 ΔVGS). It is fitted by least squares to the converted readings at 1.8 V of the trim bench at tt without mismatch, and every corner reads the same coefficients. `make master-curve` runs `signoff sim signoff/guardtherm.toml trim --corner tt --samples 0 --out build/master_curve` (with `--samples 0` the run folder is `tt` and its header sets MC_MM_SWITCH=0) and then `python3 -m model.fit_master_curve`, which writes `model/master_curve.py`. The fit needs only the 1.8 V points, so the target goes on to the fit when the bench fails elsewhere, and prints that it did. The fit itself fails on a missing table, a missing 1.8 V temperature or a 1.8 V point that is not running.
+The master curve is T = c0 + c1 x + c2 x², with x = μ/(1 + μ), which is 3 ΔVGS/(VGS1 + 3 ΔVGS). It is fitted by least squares to the model's noiseless readings at 1.8 V of the trim bench at tt without mismatch, and every corner reads the same coefficients. `make master-curve` runs `signoff sim signoff/guardtherm.toml trim --corner tt --samples 0 --out build/master_curve` (with `--samples 0` the run folder is `tt` and its header sets MC_MM_SWITCH=0) and then `python3 -m model.fit_master_curve`, which writes `model/master_curve.py`. The fit needs only the 1.8 V points, so the target goes on to the fit when the bench fails elsewhere, and prints that it did. The fit itself fails on a missing table, a missing 1.8 V temperature or a 1.8 V point that is not running.
 
 Coefficients from `make master-curve` on the schematic with estimated wire loads:
 
@@ -35,26 +38,17 @@ A quadratic in μ itself, fitted to the same points, left a worst residual of 0.
 
 ## Results
 
-Schematic of fe_pair, fe_core and fe_amp with estimated wire loads, through the ideal modulator, from `signoff sim signoff/guardtherm.toml trim --corner C --samples 0` (nominal) and `--samples 3` (seeds 1 to 3). Nothing is extracted, and the model's error and noise terms are not in the bench yet.
+From `signoff sim signoff/guardtherm.toml trim -j 2 --out build/final_trim` at commit f9f3dcb, 100 mismatch samples at each corner, with the extracted fe_pair and the other cells as schematics. The figures are the model's.
 
-| corner | run | error_c | untrimmed_c | supply_shift_c | error_1v8_c | trim_gain |
+| corner | error_c | error_1v8_c | untrimmed_c, 3σ about the mean | supply_shift_c | ota_offset_mv | comparator_trip_mv |
 |---|---|---|---|---|---|---|
-| tt | nominal | -2.93 | -2.95 | -2.99 | 0.05 | 0.9998 |
-| tt | sample 1 | -3.06 | -5.65 | -3.01 | -0.07 | 1.008 |
-| tt | sample 2 | -3.04 | -3.76 | -2.99 | -0.07 | 1.002 |
-| tt | sample 3 | -2.95 | -3.70 | -2.99 | -0.05 | 0.998 |
-| ss | nominal | -3.09 | -7.76 | -3.08 | -0.07 | 1.031 |
-| ss | sample 1 | -3.10 | -10.40 | -2.98 | -0.12 | 1.039 |
-| ss | sample 2 | -3.08 | -8.52 | -3.02 | -0.07 | 1.032 |
-| ss | sample 3 | -2.97 | -8.45 | -3.01 | 0.05 | 1.029 |
-| ff | nominal | -3.21 | 7.54 | -3.05 | -0.17 | 0.979 |
-| ff | sample 1 | -3.55 | 4.88 | -3.04 | -0.51 | 0.993 |
-| ff | sample 2 | -3.37 | 6.70 | -3.01 | -0.36 | 0.983 |
-| ff | sample 3 | -3.23 | 6.82 | -3.05 | -0.18 | 0.977 |
+| tt | −0.16 to 0.24 | −0.16 to 0.24 | −7.78 to 7.74 | ±0.065 | −10.8 to 11.1 (σ 4.6) | −9.4 to 12.4 (σ 4.9) |
+| ss | −0.29 to 0.13 | −0.29 to 0.10 | −11.70 to 0.16 | ±0.067 | −11.0 to 11.4 (σ 4.7) | −9.4 to 14.4 (σ 4.9) |
+| ff | 0.21 to 1.02 | 0.16 to 1.02 | 0.06 to 11.61 | ±0.063 | −10.7 to 11.0 (σ 4.6) | −9.4 to 12.4 (σ 4.7) |
 
-The trimmed error is set by the supply. The op amp's systematic offset follows the supply, so at 25 C ΔVGS moves by about 1.9 mV from 1.62 to 1.98 V at every corner, and in the nominal runs the trimmed reading moves by -2.0 to -3.1 C at 1.62 V and by +2.0 to +2.8 C at 1.98 V over the temperature range. At 1.8 V alone the trimmed error stays within 0.12 C at tt and ss and reaches -0.51 C at ff (sample 1).
+The master curve from `make master-curve` at the same commit has c0 = −284.836, c1 = 1177.22 and c2 = −472.744, with a worst residual of 0.029 °C at tt and 1.8 V. The trim-point noise moves a sample's error_c by up to 0.31 °C against its error_noiseless_c (ss, sample 47). The ff corner keeps the largest error at −20 °C, from its curvature against the typical master curve.
 
-One run takes about 3.2 s on one core, of which ngspice takes about 2.2 s, so 300 runs cost about 16 core-minutes.
+One run takes about 5.5 s on one core, of which the model takes about 1 s, so 300 runs cost about 28 core-minutes.
 
 ## Design failures
 
@@ -64,6 +58,5 @@ One run takes about 3.2 s on one core, of which ngspice takes about 2.2 s, so 30
 
 ## Open points
 
-- The bench runs the schematic front end. The trimmed-error row asks for the extracted one.
-- The OTA's offset under the same mismatch draw, the model's error terms and seeded trim-point noise are not in the bench yet. The modulator is the ideal core that they will extend.
+- The end-of-phase departure of vs and vref is not simulated in the trim bench (model notes).
 - The iota load is a stand-in diode, not the OTA's bias input.
