@@ -49,7 +49,7 @@ def device_area(name, library, parameters=None):
             mos, mim, resistor = mos + inner[0], mim + inner[1], resistor + inner[2]
             continue
         if "w" not in given or "l" not in given:
-            continue
+            raise ValueError(f"{name}: no width and length in {line!r}")
         width, length = value(given["w"], scope), value(given["l"], scope)
         if "cap_mim" in model:
             mim += width * length
@@ -67,7 +67,10 @@ def main():
         library = subcircuits((ROOT / "ip" / f"{cell}.sp").read_text())
         if cell not in library:
             sys.exit(f"area_estimate: ip/{cell}.sp has no subcircuit {cell}")
-        mos, mim, resistor = device_area(cell, library)
+        try:
+            mos, mim, resistor = device_area(cell, library)
+        except ValueError as error:
+            sys.exit(f"area_estimate: ip/{cell}.sp: {error}")
         total = mos + mim + resistor
         print(f"| {cell} | {mos:.0f} | {mim:.0f} | {resistor:.0f} | {total:.0f} | {LAYOUT_FACTOR * total:.0f} |")
 
