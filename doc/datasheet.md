@@ -77,7 +77,7 @@ Conditions are tt at 27 °C and 1.8 V, ss at −20 °C and 1.62 V, and ff at 80 
 
 The limits that the specification sets are ±2.5 °C on the trimmed error (±2.0 °C as a stretch), 0.15 to 0.85 on μ, 50 µs on start-up, 45° on each phase margin, 0.5 mV on the op amp's offset σ, 0.2 °C on the resolution, ±2 counts on the channel's count and on the model's agreement, 100 µW of active power and 50 nA of power-down current at tt. The ±0.2 mV on the change of ΔVGS with the supply is the project's own limit, from the trim's budget.
 
-At osr 6 the 128-cycle settle takes two thirds of the window from pd release to done. The settle and the counting draw 71.0 and 46.3 µW at tt (analog part), 33.7 and 30.7 µW at ss, and 133.4 and 68.2 µW at ff. In a noiseless simulation the comparator rests at exactly zero input through the settle, so its outputs can sit near mid-rail and draw current that offset and noise would not leave in silicon. The logic adds 1.74 µW at tt. The osr 13 energy is the analog settle power over 64.9 µs, the analog counting power over 4.096 ms and the logic's average power over the whole window. Power-down current at tt is 4.9 nA from the analog part and 2.4 nA from the logic, and at ff, 80 °C it is 212 nA and 17 nA.
+At osr 6 the 128-cycle settle takes two thirds of the window from pd release to done. In run C, on the schematic with the extracted fe_pair, the settle and the counting draw 71.0 and 46.3 µW at tt (analog part), 33.7 and 30.7 µW at ss, and 133.4 and 68.2 µW at ff. In a noiseless simulation the comparator rests at exactly zero input through the settle, so its outputs can sit near mid-rail and draw current that offset and noise would not leave in silicon. The logic adds 1.74 µW at tt. The osr 13 energy is the analog settle power over 64.9 µs, the analog counting power over 4.096 ms and the logic's average power over the whole window. In run I, power-down current at tt is 4.9 nA from the analog part and 2.4 nA from the logic, and at ff, 80 °C it is 212 nA and 17 nA.
 
 The area estimate of the blocks not yet drawn is twice the active area of their MOS devices, the plate area of their MIM capacitors and the body area of their resistors (`python3 doc/area_estimate.py`). The same rule gives 7,995 µm² for fe_pair, which is drawn in 5,782 µm², so the estimate leans high.
 
@@ -99,6 +99,8 @@ The area estimate of the blocks not yet drawn is twice the active area of their 
 
 `make plots` draws this figure and the next from the trim bench at tt, ss and ff with 100 mismatch samples each. Each band spans every sample at 1.62, 1.8 and 1.98 V. The trim points carry the noise of 32 averaged conversions, seeded for each sample. The ff corner keeps the largest trimmed error, about 1 °C at −20 °C, because its curvature differs most from the typical master curve.
 
+The table gives the model's figures from run T.
+
 | corner | before trim, 3σ about the mean | after trim, every sample | at 1.8 V alone |
 |---|---|---|---|
 | tt | −7.78 to 7.74 °C | −0.16 to 0.24 °C | −0.16 to 0.24 °C |
@@ -111,7 +113,7 @@ The area estimate of the blocks not yet drawn is twice the active area of their 
 
 ### Noise
 
-The noise figures are estimates from `.noise`, because ngspice's devices are silent in a transient. From 0.1 Hz to 1 kHz the front end puts 8.3 to 9.1 µV rms on ΔVGS and 10.9 to 12.2 µV rms on VGS1, and the integrator OTA has 40 to 44 µV rms at its input, which the chop once a conversion high-passes.
+The noise figures are estimates from `.noise` in run N, because ngspice's devices are silent in a transient. From 0.1 Hz to 1 kHz the front end puts 8.3 to 9.1 µV rms on ΔVGS and 10.9 to 12.2 µV rms on VGS1, and the integrator OTA has 40 to 44 µV rms at its input, which the chop once a conversion high-passes.
 
 ### Logic
 
