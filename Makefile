@@ -89,7 +89,7 @@ crossings: all
 	  grep -v '^Not a sign-off' build/crossings/$$bench.$$corner.log; \
 	done; done; exit $$failed
 
-# start-up under mismatch, 30 samples at ss, -20 C, 1.62 and 1.98 V; logs in build/startup_mismatch
+# start-up under mismatch, 100 samples at ss, -20 C, 1.62 and 1.98 V; logs in build/startup_mismatch
 startup-mismatch: all
 	mkdir -p build/startup_mismatch
 	set -o pipefail; for supply in 1.62 1.98; do \

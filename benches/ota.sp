@@ -103,11 +103,21 @@ itcn xota.sinkn 0 dc 0 ac 0
 
 .control
 op
-let gsink = @m.xota.xmns1.msky130_fd_pr__nfet_01v8[gm]
 let iota = -i(vdd)
-set gs = "$&gsink"
+let vc_rest = v(xota.vc)
 set ota = "$&iota"
-print v(vcm) v(outp) v(outn) v(sump) v(xota.vc) v(xota.vbn) v(xota.sinkp) v(xota.foldp) v(xota.tail) v(ibias) gsink iota
+
+* sink gm from node voltages, since a drawn ota renumbers its devices. 1 na fed into each sink's
+* drain leaves the cascode's current unchanged, so the common-mode loop raises vc until the sink
+* passes 1 na more.
+alter itcp dc = -1n
+alter itcn dc = -1n
+op
+let gsink = 1n / (v(xota.vc) - op1.vc_rest)
+set gs = "$&gsink"
+alter itcp dc = 0
+alter itcn dc = 0
+print v(vcm) v(outp) v(outn) v(sump) v(xota.vc) v(xota.vbn) v(xota.sinkp) v(xota.foldp) v(xota.tail) v(ibias) gsink
 
 * differential loop, voltage then current injection
 alter vtp acmag = 0.5
@@ -117,6 +127,7 @@ ac dec 20 10 1g
 let vx = v(lp) - v(ln)
 let ix = (i(vtp) - i(vtn))/2
 let again = (v(outp) - v(outn))/(v(sump) - v(sumn))
+set first = $curplot
 alter vtp acmag = 0
 alter vtn acmag = 0
 alter itp acmag = 1
@@ -125,14 +136,14 @@ alter itn acphase = 180
 ac dec 20 10 1g
 let vx = v(lp) - v(ln)
 let ix = (i(vtp) - i(vtn))/2
-let loop = -1/(1 - 1/(2*(ac1.ix*vx - ac1.vx*ix) + ac1.vx + ix))
+let loop = -1/(1 - 1/(2*({$first}.ix*vx - {$first}.vx*ix) + {$first}.vx + ix))
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
 meas ac ugf when loopdb=0 fall=1
 meas ac phase find loopph at=ugf
 let pm = 180 + phase
 let ugfm = ugf/1e6
-let gaindb = db(ac1.again[0])
+let gaindb = db({$first}.again[0])
 echo "dc_gain_db = $&gaindb"
 echo "ugf_mhz = $&ugfm"
 echo "pm_deg = $&pm"

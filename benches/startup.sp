@@ -36,6 +36,10 @@ while n le 122
 end
 let settle_us = (last_out - 1.105e-6) * 1e6
 let dvgs_mv = final * 1000
-print settle_us dvgs_mv
+
+* overshoot of vs over its final value
+meas tran vs_peak max v(vs) from=1.105u to=64u
+let peak_ratio = vs_peak / final
+print settle_us dvgs_mv peak_ratio
 .endc
 .end

@@ -7,8 +7,10 @@ xmpn nbias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * tail
-* wide and weakly inverted, since the pair leaves it only 0.1 v
+* wide and weakly inverted, since the pair leaves it only 0.1 v. two units, so the load's diode
+* slews its 3 pf of gate fast enough after a start-up overshoot and its pole clears the crossover
 xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmt2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * load
 * two l=20 units in series a side hold gm/id near 10 with 0.2 v left for the pair at 1.62 v
@@ -27,10 +29,14 @@ xm6 out nbias outs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=3
 xrs outs vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * miller compensation
+* six units hold the crossover with the doubled tail
 xrz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=450
 xcca nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccb nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccc nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccd nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcce nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccf nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * power-down
 * d1 is left free, because a load diode precharged to vdda held the first stage off for microseconds
