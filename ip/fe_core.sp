@@ -1,7 +1,15 @@
 .subckt fe_core vdda vss pd vgp v1 v2 vs vref iamp iota ikick
 
-* degeneration, about 26 kohm
-xr vs vss vss sky130_fd_pr__res_high_po w=1.41 l=112
+* degeneration, about 26 kohm, six equal segments between two dummies
+* every segment adds a head, so 17.66 um a segment keeps the value of one 112 um device
+xr1 vs rs1 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr2 rs1 rs2 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr3 rs2 rs3 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr4 rs3 rs4 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr5 rs4 rs5 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr6 rs5 vss vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xrd1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xrd2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=17.66
 
 * bias branch and outputs
 * one finger of the drawn mirrors, a quarter of a core branch. a narrower device lost a quarter of its

@@ -4,7 +4,7 @@
 
 The front end is three leaf blocks wired by `ip/frontend.sp`. fe_pair holds every device whose matching sets ΔVGS and VGS1 and is drawn (see the layout notes). fe_core holds the degeneration resistor, the bias outputs, the start-up and the power-down switches. fe_amp holds the rest of the two-stage Miller op amp that closes the loop.
 
-fe_pair's sensing pair is MN1, one nfet_01v8 unit of W/L = 220/0.5, and MN2, eight such units with their sources on vs. The bodies of every sensing device are at vss, so vs settles near (kT/q)·ln 8 plus the op amp's offset. A res_high_po resistor in fe_core (W = 1.41 µm, L = 112 µm, about 26 kΩ) runs from vs to vss and sets about 2.5 µA a branch at tt. PMOS mirrors MP1, MP2 and MP3 (pfet_01v8, four fingers of W/L = 3/2 each, as drawn) feed v1, v2 and the replica diode MN1r, which sits at MN1's current density and drives vref with no decoupling capacitor. The op amp's input pair (nfet_01v8_lvt, W/L = 70/10, 700 µm² a device) is in fe_pair too, with its gates on v1 and v2 and its common source on tail.
+fe_pair's sensing pair is MN1, one nfet_01v8 unit of W/L = 220/0.5, and MN2, eight such units with their sources on vs. The bodies of every sensing device are at vss, so vs settles near (kT/q)·ln 8 plus the op amp's offset. A res_high_po resistor in fe_core (about 26 kΩ) runs from vs to vss and sets about 2.5 µA a branch at tt. It is drawn as six series segments of W/L = 1.41/17.66 µm between two dummy segments. Each segment carries its own contact head, so the segments are shorter than a sixth of the single 112 µm device that they replace, and their sum matches it within 0.01 % at tt (0.09 % at −20 °C). PMOS mirrors MP1, MP2 and MP3 (pfet_01v8, four fingers of W/L = 3/2 each, as drawn) feed v1, v2 and the replica diode MN1r, which sits at MN1's current density and drives vref with no decoupling capacitor. The op amp's input pair (nfet_01v8_lvt, W/L = 70/10, 700 µm² a device) is in fe_pair too, with its gates on v1 and v2 and its common source on tail.
 
 fe_core's bias branch copies one finger of the mirrors (pfet_01v8, W/L = 3/2) into an NMOS diode, whose copies sink iamp (0.20 µA at tt) and iota (three units, 1.22 µA at tt). A narrower copy (W/L = 0.8/2) lost a quarter of its current once the mirrors were drawn as 3 µm fingers, because the two widths sit in different model bins (see the design failures).
 
