@@ -57,5 +57,21 @@ class MergeFingers(unittest.TestCase):
             merge([])
 
 
+class MergePassives(unittest.TestCase):
+    def setUp(self):
+        self.lines = merge((CASES / "passives.spice").read_text().splitlines())
+
+    def test_resistor_segments_kept(self):
+        self.assertIn("X1 rs1 vs vss sky130_fd_pr__res_high_po_1p41 l=17.66", self.lines)
+        self.assertIn("X2 vss rs1 vss sky130_fd_pr__res_high_po_1p41 l=17.66", self.lines)
+
+    def test_dummy_segment_dropped(self):
+        self.assertEqual(sum("res_high_po" in line for line in self.lines), 2)
+
+    def test_mim_kept_with_top_plate_first(self):
+        self.assertIn("X3 en vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20", self.lines)
+        self.assertIn("C0 vs vss 1.5e-15", self.lines)
+
+
 if __name__ == "__main__":
     unittest.main()
