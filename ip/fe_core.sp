@@ -80,24 +80,4 @@ xmda armed pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xmpl liftg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmrp rch pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads, estimated until drawn
-cw1 v1 vss 5f
-cw2 v2 vss 10f
-cw3 vs vss 10f
-cw4 vgp vss 5f
-cw5 vref vss 5f
-cw6 nbias vss 2f
-cw7 iamp vss 3f
-cw8 iota vss 5f
-cw9 armed vss 1f
-cw10 arm0 vss 1f
-cw11 liftg vss 1f
-cw12 pdb vss 3f
-cw13 arm1 vss 1f
-cw14 arm2 vss 1f
-cw15 en vss 2f
-cw16 enb vss 2f
-cw17 rch vss 1f
-cw18 over vss 1f
-cw19 ikick vss 2f
 .ends fe_core

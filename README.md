@@ -52,7 +52,7 @@ make
 make test
 ```
 
-`make` compiles the logic for cosimulation, maps it with Yosys to a gate netlist on the kit's sky130_fd_sc_hd cells for the power benches' post scripts (`make gates`), draws fe_pair with Magic into `build/layout/`, and writes its extracted netlist with the parallel fingers merged, which the sign-off configurations simulate. `make test` runs the unit tests of the model and the layout scripts, prints the list of open items, `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`: `guardtherm.toml` for the channel (kind models) and `guardtherm_fe.toml` for the drawn core (kind analog, DRC, LVS and one row).
+`make` compiles the logic for cosimulation, maps it with Yosys to a gate netlist on the kit's sky130_fd_sc_hd cells for the power benches' post scripts (`make gates`), draws fe_pair and fe_core with Magic into `build/layout/`, and writes their extracted netlists with the parallel fingers merged. The sign-off configurations simulate fe_pair's, and fe_core's is extracted from a scratch configuration under `build/scratch/` until a configuration lists it. `make test` runs the unit tests of the model and the layout scripts, prints the list of open items, `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`: `guardtherm.toml` for the channel (kind models) and `guardtherm_fe.toml` for the drawn core (kind analog, DRC, LVS and one row).
 
 | target | what it does |
 |---|---|
