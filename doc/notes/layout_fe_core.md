@@ -51,6 +51,10 @@ Most of the wiring capacitance sits on the supplies. Of the signal nets, en carr
 
 Merging the three W = 1 µm iota units into one nf = 3 device raises their current at ss by about 4 % in ngspice, since the kit's model scales its corner shift of the threshold with the total width. Three separate devices or one device with m = 3 give the schematic's current, and at tt the merged device agrees as well. iota is therefore 3.4 % high on the extracted netlist at ss.
 
+## Planted fault
+
+tests/faults/fe_core_segment_short.patch draws the dummy ties on strips 0 and 6 instead of 0 and 7. The last active segment of R is then tied to vss at both heads and the right-hand dummy floats. `make layout` stops at the extraction, whose match refuses the layout with "res_high_po: 2 in the layout, 1 in the schematic (parallel ones as one); 24 nets in the layout, 22 in the schematic", naming the floating dummy's two ends. A segment bridged along its length alone is refused as well, with the series length of R (88.3 µm in the layout against 105.96 µm in the schematic).
+
 ## Design failures
 
 - First extraction: en was open at the capacitor. The shield's opening over the top plate was cut after the en tab had been painted, and the cut took the tab and the via3's metal4 with it. The shield is now painted and cut before the trunks.
