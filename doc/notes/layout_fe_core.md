@@ -49,7 +49,7 @@ The schematic has lost its estimated wire loads, because LVS refuses ideal eleme
 
 Most of the wiring capacitance sits on the supplies. Of the signal nets, en carries 68 fF, nbias 44 fF, armed 36 fF, vref 32 fF, liftg, rch and enb 20 to 24 fF each, vs 10 fF, vgp 8 fF, v1 8 fF and v2 2 fF. Of en's load, 36 fF is an extraction artefact. Magic keeps the MIM layer on a plane of its own, so it counts the metal3 bottom plate against the metal4 that covers the top plate, although the MIM's top electrode screens the two. The timer's capacitance therefore reads about 4 % high.
 
-Merging the three W = 1 µm iota units into one nf = 3 device raises their current at ss by about 4 % in ngspice, since the kit's model scales its corner shift of the threshold with the total width. Three separate devices or one device with m = 3 give the schematic's current, and at tt the merged device agrees as well. iota is therefore 3.4 % high on the extracted netlist at ss.
+Merging the three W = 1 µm iota units into one nf = 3 device raises their current at ss by about 6 % at 27 °C, because the kit's model scales its corner shift of the threshold with the total width. Three separate devices or one device with m = 3 give the schematic's current, and at tt the merged device agrees as well. iota is therefore 3.4 % high on the extracted netlist in the frontend bench at ss.
 
 ## Planted fault
 
