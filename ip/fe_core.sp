@@ -1,7 +1,15 @@
 .subckt fe_core vdda vss pd vgp v1 v2 vs vref iamp iota ikick
 
-* degeneration, about 26 kohm
-xr vs vss vss sky130_fd_pr__res_high_po w=1.41 l=112
+* degeneration, about 26 kohm, six equal segments between two dummies
+* every segment adds a head, so 17.66 um a segment keeps the value of one 112 um device
+xr1 vs rs1 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr2 rs1 rs2 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr3 rs2 rs3 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr4 rs3 rs4 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr5 rs4 rs5 vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xr6 rs5 vss vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xrd1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=17.66
+xrd2 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=17.66
 
 * bias branch and outputs
 * one finger of the drawn mirrors, a quarter of a core branch. a narrower device lost a quarter of its
@@ -72,24 +80,4 @@ xmda armed pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xmpl liftg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmrp rch pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads, estimated until drawn
-cw1 v1 vss 5f
-cw2 v2 vss 10f
-cw3 vs vss 10f
-cw4 vgp vss 5f
-cw5 vref vss 5f
-cw6 nbias vss 2f
-cw7 iamp vss 3f
-cw8 iota vss 5f
-cw9 armed vss 1f
-cw10 arm0 vss 1f
-cw11 liftg vss 1f
-cw12 pdb vss 3f
-cw13 arm1 vss 1f
-cw14 arm2 vss 1f
-cw15 en vss 2f
-cw16 enb vss 2f
-cw17 rch vss 1f
-cw18 over vss 1f
-cw19 ikick vss 2f
 .ends fe_core
