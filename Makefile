@@ -47,15 +47,8 @@ build/layout/fe_core.gds: layout/fe_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/fe_core.log 2>&1 || (cat build/layout/fe_core.log; exit 1)
 	test -s $@ || (cat build/layout/fe_core.log; exit 1)
 
-# fe_core is in no configuration's cell list yet, so it is extracted from a scratch one with the locked corners
-build/scratch/fe_core.toml: signoff/guardtherm_fe.limits.toml Makefile
-	mkdir -p $(@D)
-	sed -e '/^\[\[spec\]\]/,$$d' -e '/^#/d' $< > $@
-	printf '%s\n' '[vars]' 'merged = "build/layout/{cell}_merged.spice"' '' '[library]' 'cells = ["fe_core"]' \
-		'layout = "build/layout/{cell}.gds"' 'extracted = "$$merged"' 'schematic = "ip/{cell}.sp"' >> $@
-
-build/layout/fe_core_merged.spice: build/layout/fe_core.gds build/scratch/fe_core.toml ip/fe_core.sp layout/merge_fingers.py
-	signoff extract -D merged= build/scratch/fe_core.toml fe_core
+build/layout/fe_core_merged.spice: build/layout/fe_core.gds ip/fe_core.sp layout/merge_fingers.py
+	signoff extract -D merged= signoff/guardtherm_fe.toml fe_core
 	python3 layout/merge_fingers.py build/extracted/fe_core.spice $@
 
 layout-png: doc/fe_pair.png
