@@ -24,10 +24,49 @@ xm4b n1 d1 n1s vdda sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps
 xm5 out n1 vdda vdda sky130_fd_pr__pfet_01v8 w=4.4 l=8 ad=1.276 as=1.276 pd=9.18 ps=9.18
 xm7 out ibias vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm6 out nbias outs vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrs outs vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+* 200 um of res_high_po as twelve serpentine segments. each segment's heads add about 0.98 um of
+* body, so the segments are that much shorter and the resistance is unchanged.
+xrs1 outs rs1 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs4 rs3 rs4 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs5 rs4 rs5 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs6 rs5 rs6 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs7 rs6 rs7 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs8 rs7 rs8 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs9 rs8 rs9 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs10 rs9 rs10 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs11 rs10 rs11 vss sky130_fd_pr__res_high_po w=0.35 l=15.77
+xrs12 rs11 vss vss sky130_fd_pr__res_high_po w=0.35 l=15.77
 
 * miller compensation
-xrz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=450
+* 450 um of res_high_po as 26 serpentine segments, shortened as xrs's are
+xrz1 n1 rz1 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz4 rz3 rz4 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz5 rz4 rz5 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz6 rz5 rz6 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz7 rz6 rz7 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz8 rz7 rz8 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz9 rz8 rz9 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz10 rz9 rz10 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz11 rz10 rz11 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz12 rz11 rz12 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz13 rz12 rz13 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz14 rz13 rz14 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz15 rz14 rz15 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz16 rz15 rz16 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz17 rz16 rz17 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz18 rz17 rz18 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz19 rz18 rz19 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz20 rz19 rz20 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz21 rz20 rz21 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz22 rz21 rz22 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz23 rz22 rz23 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz24 rz23 rz24 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz25 rz24 rz25 vss sky130_fd_pr__res_high_po w=0.35 l=16.37
+xrz26 rz25 nz vss sky130_fd_pr__res_high_po w=0.35 l=16.37
 xcca nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccb nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccc nz out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
