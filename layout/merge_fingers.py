@@ -3,7 +3,7 @@
 
 Fingers that share model, length, gate, bulk and the same pair of source and drain nets become one
 device with their widths, areas and perimeters summed. Dummies with every terminal on one net carry no
-current and are dropped. Every capacitor is kept as extracted.
+current and are dropped. Every capacitor, resistor and MIM unit is kept as extracted.
 """
 import argparse
 import re
@@ -11,6 +11,7 @@ import sys
 
 DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$")
 CAPACITOR = re.compile(r"^C\S+\s+\S+\s+\S+\s+[-+0-9.eE]+\s*$")
+PASSIVE = re.compile(r"^X\S+\s+((?:\S+\s+){2,3}?sky130_fd_pr__(?:res|cap)_\S+(?:\s+\S+=\S+)*)\s*$")
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
 SUFFIX = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -36,7 +37,7 @@ def sizes(text, line):
 
 
 def merge(lines):
-    header, capacitors, devices, order = None, [], {}, []
+    header, capacitors, passives, devices, order = None, [], [], {}, []
     for line in lines:
         line = line.rstrip("\n")
         if not line.strip() or line.startswith("*"):
@@ -49,6 +50,8 @@ def merge(lines):
             continue
         elif CAPACITOR.match(line):
             capacitors.append(line)
+        elif found := PASSIVE.match(line):
+            passives.append(found.group(1))
         else:
             match = DEVICE.match(line)
             if not match:
@@ -72,7 +75,7 @@ def merge(lines):
             merged["ps"] += values["pd" if flipped else "ps"]
     if header is None:
         raise ValueError("no .subckt line")
-    if not order:
+    if not order and not passives:
         raise ValueError("no devices")
 
     name = header.split()[1]
@@ -83,6 +86,8 @@ def merge(lines):
         out.append(f"X{index} {device['drain']} {gate} {device['source']} {bulk} {model} "
                    f"ad={device['ad']:.6g} pd={device['pd']:.6g} as={device['as']:.6g} ps={device['ps']:.6g} "
                    f"w={device['w']:.6g} l={device['l']:.6g} nf={device['nf']}")
+    for index, text in enumerate(passives, len(order)):
+        out.append(f"X{index} {text}")
     out += capacitors
     out.append(f".ends {name}")
     return out

@@ -49,6 +49,17 @@ class MergeFingers(unittest.TestCase):
         self.assertEqual(self.lines[0], ".subckt cell a b c vss")
         self.assertEqual(self.lines[-1], ".ends cell")
 
+    def test_passives_kept_one_by_one(self):
+        lines = merge((CASES / "passives.spice").read_text().splitlines())
+        bodies = [" ".join(line.split()[1:]) for line in lines if line.startswith("X")]
+        self.assertIn("a m vss sky130_fd_pr__res_high_po_0p35 l=16.37", bodies)
+        self.assertIn("m b vss sky130_fd_pr__res_high_po_0p35 l=16.37", bodies)
+        self.assertIn("b out sky130_fd_pr__cap_mim_m3_1 l=20 w=20", bodies)
+        self.assertIn("b a vss sky130_fd_pr__res_high_po w=1.41 l=112", bodies)
+        self.assertIn("C0 b out 1.1e-13", lines)
+        self.assertEqual(len(bodies), 5)
+        self.assertEqual(len({line.split()[0] for line in lines if line.startswith("X")}), 5)
+
     def test_bad_netlists_fail(self):
         for name in ("fingers_garbled.spice", "fingers_no_width.spice"):
             with self.subTest(name=name), self.assertRaises(ValueError):
