@@ -27,7 +27,7 @@ build/logic/tsense_ctrl.json: rtl/tsense_ctrl.sv logic/synth.tcl $(LIBERTY)
 build/logic/tsense_ctrl_gates.spice: build/logic/tsense_ctrl.json logic/netlist.py $(CELL_SPICE)
 	python3 logic/netlist.py $< $(CELL_SPICE) tsense_ctrl_gates $@
 
-layout: build/layout/fe_pair.gds build/layout/fe_pair_merged.spice
+layout: build/layout/fe_pair.gds build/layout/fe_pair_merged.spice build/layout/fe_amp.gds build/layout/fe_amp_merged.spice
 
 # magic carries on after a script error, so the target is checked afterwards
 build/layout/fe_pair.gds: layout/fe_pair.tcl
@@ -40,6 +40,22 @@ build/layout/fe_pair.gds: layout/fe_pair.tcl
 build/layout/fe_pair_merged.spice: build/layout/fe_pair.gds layout/merge_fingers.py
 	signoff extract -D merged= signoff/guardtherm_fe.toml fe_pair
 	python3 layout/merge_fingers.py build/extracted/fe_pair.spice $@
+
+build/layout/fe_amp.gds: layout/fe_amp.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/fe_amp.log 2>&1 || (cat build/layout/fe_amp.log; exit 1)
+	test -s $@ || (cat build/layout/fe_amp.log; exit 1)
+
+# no configuration in signoff/ lists fe_amp yet, so it is extracted through one written here
+build/scratch/fe_amp.toml: signoff/guardtherm_fe.limits.toml
+	mkdir -p $(@D)
+	{ grep -E '^(kind|kit) ' $<; echo; sed -n '/^\[\[corner\]\]/,/^$$/p' $<; \
+	  printf '%s\n' '[library]' 'cells = ["fe_amp"]' 'layout = "build/layout/{cell}.gds"' 'schematic = "ip/{cell}.sp"'; } >$@
+
+build/layout/fe_amp_merged.spice: build/layout/fe_amp.gds build/scratch/fe_amp.toml ip/fe_amp.sp layout/merge_fingers.py
+	signoff extract build/scratch/fe_amp.toml fe_amp
+	python3 layout/merge_fingers.py build/extracted/fe_amp.spice $@
 
 layout-png: doc/fe_pair.png
 

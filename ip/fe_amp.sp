@@ -78,17 +78,4 @@ xmni pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xmpu ibias pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpo n1 pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wire loads, estimated until drawn
-cw1 tail vss 5f
-cw2 d1 vss 3f
-cw3 n1 vss 3f
-cw4 nz vss 2f
-cw5 out vss 5f
-cw6 ibias vss 3f
-cw7 pdb vss 2f
-cw8 nbias vss 3f
-cw9 d1s vss 1f
-cw10 n1s vss 1f
-cw11 outs vss 1f
 .ends fe_amp
