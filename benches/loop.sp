@@ -27,18 +27,16 @@ op
 print v(vs) v(v1) v(v2) v(vgpa) v(n1) v(d1) v(tail) v(xcore.armed) v(xcore.en)
 
 * op amp headroom
-* the drawn pair's devices are renumbered in its extracted netlist, so the pair's drain-source
-* voltage is read from its nodes; the tail's is read above its saturation voltage
+* the drawn blocks' devices are renumbered in their extracted netlists, so the pair's and the tail's
+* drain-source voltages are read from their nodes
 let vds1 = v(d1) - v(tail)
 let vds2 = v(n1) - v(tail)
-let vdst = @m.xamp.xmt.msky130_fd_pr__nfet_01v8[vds]
-let satt = @m.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let pair_vds_mv = 1e3*vds1
 if vds2 lt vds1
   let pair_vds_mv = 1e3*vds2
 end
-let tail_vds_mv = 1e3*(vdst - satt)
-print vds1 vds2 vdst satt pair_vds_mv tail_vds_mv
+let tail_mv = 1e3*v(tail)
+print vds1 vds2 pair_vds_mv tail_mv
 alter vprobe acmag=1
 ac dec 40 0.1 100meg
 alter vprobe acmag=0

@@ -65,7 +65,7 @@ From `signoff sim signoff/guardtherm.toml BENCH --corner X` at commit a7c8b59, w
 | pair_vds_mv | 533 | 280 | 772 | loop |
 | tail_vds_mv | 74.7 | 88.6 | 58.5 | loop |
 
-amp_gain_db is the op amp's output over its differential input (v2 − v1) at 0.1 Hz in the loop bench's voltage-injection run. pair_vds_mv is the smaller drain-source voltage of the two input devices, read from their nodes because the drawn pair's devices are renumbered in its extracted netlist. tail_vds_mv is the tail's drain-source voltage above BSIM4's saturation voltage. The ss corner is ss, −20 °C, 1.62 V, so its headroom figures are those of the worst case.
+amp_gain_db is the op amp's output over its differential input (v2 − v1) at 0.1 Hz in the loop bench's voltage-injection run. pair_vds_mv is the smaller drain-source voltage of the two input devices, read from their nodes because the drawn pair's devices are renumbered in its extracted netlist. tail_vds_mv is the tail's drain-source voltage above BSIM4's saturation voltage. With fe_amp drawn, the loop bench prints tail_mv in its place, the voltage of the tail node and so the tail's whole drain-source voltage (122 mV at tt, 127 mV at ss and 117 mV at ff on the extracted fe_amp), because the extracted netlist has no named device whose saturation voltage could be read. The ss corner is ss, −20 °C, 1.62 V, so its headroom figures are those of the worst case.
 
 shift_mv from the supply bench, in mV:
 
