@@ -27,29 +27,21 @@ build/logic/tsense_ctrl.json: rtl/tsense_ctrl.sv logic/synth.tcl $(LIBERTY)
 build/logic/tsense_ctrl_gates.spice: build/logic/tsense_ctrl.json logic/netlist.py $(CELL_SPICE)
 	python3 logic/netlist.py $< $(CELL_SPICE) tsense_ctrl_gates $@
 
-layout: build/layout/fe_pair.gds build/layout/fe_pair_merged.spice build/layout/fe_core.gds build/layout/fe_core_merged.spice
+DRAWN := fe_pair fe_core fe_amp
+
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell)_merged.spice)
 
 # magic carries on after a script error, so the target is checked afterwards
-build/layout/fe_pair.gds: layout/fe_pair.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout.log 2>&1 || (cat build/layout.log; exit 1)
-	test -s $@ || (cat build/layout.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	test -s $@ || (cat build/layout/$*.log; exit 1)
 
 # magic's netlist holds every finger and dummy, which more than doubled the channel's devices
-build/layout/fe_pair_merged.spice: build/layout/fe_pair.gds layout/merge_fingers.py
-	signoff extract -D merged= signoff/guardtherm_fe.toml fe_pair
-	python3 layout/merge_fingers.py build/extracted/fe_pair.spice $@
-
-build/layout/fe_core.gds: layout/fe_core.tcl
-	mkdir -p $(@D)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/fe_core.log 2>&1 || (cat build/layout/fe_core.log; exit 1)
-	test -s $@ || (cat build/layout/fe_core.log; exit 1)
-
-build/layout/fe_core_merged.spice: build/layout/fe_core.gds ip/fe_core.sp layout/merge_fingers.py
-	signoff extract -D merged= signoff/guardtherm_fe.toml fe_core
-	python3 layout/merge_fingers.py build/extracted/fe_core.spice $@
+build/layout/%_merged.spice: build/layout/%.gds ip/%.sp layout/merge_fingers.py
+	signoff extract -D merged= signoff/guardtherm_fe.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout-png: doc/fe_pair.png
 
