@@ -1,4 +1,5 @@
 front end released from power-down
+.include ../ip/frontend.sp
 
 vdd vdda 0 {vdd}
 vpd pdin 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
@@ -7,6 +8,7 @@ rpd pdin pd 1k
 xpair vdda 0 vgp v1 v2 vs vref d1 n1 tail fe_pair
 xcore vdda 0 pd vgp v1c v2 vs vref iamp iota ikickc fe_core
 xamp vdda 0 pd d1 n1 tail vgp ibias ikick fe_amp
+xwires 0 vgp v1 v2 vs vref d1 n1 tail ibias ikick frontend_wires
 
 * bias currents and the start-up's outputs, read through zero-volt sources
 vsa ibias iamp 0

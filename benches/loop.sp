@@ -1,4 +1,5 @@
 front-end loop gain by tian's probe
+.include ../ip/frontend.sp
 
 vdd vdda 0 {vdd}
 vpd pdin 0 0
@@ -7,6 +8,7 @@ rpd pdin pd 1k
 xpair vdda 0 vgpl v1 v2 vs vref d1 n1 tail fe_pair
 xcore vdda 0 pd vgpl v1 v2 vs vref iamp iota ikick fe_core
 xamp vdda 0 pd d1 n1 tail vgpa iamp ikick fe_amp
+xwires 0 vgpl v1 v2 vs vref d1 n1 tail iamp ikick frontend_wires
 
 * loop broken between the op amp output and the mirror gates
 vprobe vgpl vgpa dc 0 ac 0

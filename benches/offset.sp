@@ -1,4 +1,5 @@
 front-end op amp offset in the closed loop
+.include ../ip/frontend.sp
 
 vdd vdda 0 {vdd}
 vpd pdin 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
@@ -7,6 +8,7 @@ rpd pdin pd 1k
 xpair vdda 0 vgp v1 v2 vs vref d1 n1 tail fe_pair
 xcore vdda 0 pd vgp v1 v2 vs vref iamp iota ikick fe_core
 xamp vdda 0 pd d1 n1 tail vgp iamp ikick fe_amp
+xwires 0 vgp v1 v2 vs vref d1 n1 tail iamp ikick frontend_wires
 
 * sampler input arrays, stand-in
 csamp vs 0 150f

@@ -2,16 +2,16 @@
 
 ## Design
 
-fe_amp is drawn by the Magic Tcl script layout/fe_amp.tcl in the manner of fe_pair. Every device comes from the kit's generators and is placed as a subcell, and the script paints the wiring, rings and shield itself with no router. The block is 70.4 um wide and 44.5 um tall. An nMOS area at the bottom, inside a p+ ring at vss, holds the two resistor serpentines, the sink, the tail, the nbias diode and the two nMOS pd switches, and the Miller capacitor lies over it as one row of MIM units. A pMOS area above, inside an n+ ring at vdda around one n-well, holds the load quad, xm5, xm7, the ibias mirror and the pull-ups.
+fe_amp is drawn by the Magic Tcl script layout/fe_amp.tcl in the manner of fe_pair. Every device comes from the kit's generators and is placed as a subcell, and the script paints the wiring, rings and shield itself with no router. The block is 139.6 um wide and 44.5 um tall, its width set by the row of six Miller units. An nMOS area at the bottom, inside a p+ ring at vss, holds the two resistor serpentines, the sink, the tail, the nbias diode and the two nMOS pd switches, and the Miller capacitor lies over it as one row of MIM units. A pMOS area above, inside an n+ ring at vdda around one n-well, holds the load quad, xm5, xm7, the ibias mirror and the pull-ups.
 
 | schematic device | drawn as | place |
 |---|---|---|
 | xm3a, xm3b, xm4a, xm4b | one pfet_01v8 finger of W/L = 6/20 each, on its own diffusion | cross-coupled quad, xm3a xm4a over xm4b xm3b |
 | xm5 | one finger of 4.4/8, gates vertical like the loads' | beside the quad, in its lower row |
 | xm7, xmpb, xmpn | one finger each | right of the quad, xm7 over the mirror |
-| xm6, xmt, xmnb | one nfet finger each, gate contacts at the top | nMOS area, gates on one metal1 bar (nbias) |
+| xm6, xmt, xmt2, xmnb | one nfet finger each, gate contacts at the top | nMOS area, gates on one metal1 bar (nbias) |
 | xrz, xrs | res_high_po_0p35 segments with the generator's guard ring | nMOS area, left |
-| xcca to xccc | cap_mim_m3_1 units of 20 x 20 um | one row over the nMOS area |
+| xcca to xccf | cap_mim_m3_1 units of 20 x 20 um | one row over the nMOS area |
 | pd switches | minimum devices, top gate contact only | xmpo beside xm5, the others at the right edge |
 
 The quad gives each side's pair of series devices its centroid at the quad's centre, and the four fingers see mirrored surroundings. The gates sit on a metal1 frame with a crossbar between the rows (d1), xm3b's drain joins the frame, and the two inner nodes cross between the rows, d1s on metal2 and n1s on metal3.
@@ -40,32 +40,25 @@ Every port is labelled on metal in the top cell, in the schematic's port order.
 
 ## Building
 
-`make layout` draws build/layout/fe_amp.gds, extracts it with `signoff extract` and merges the fingers into build/layout/fe_amp_merged.spice, as for fe_pair. No configuration in signoff/ lists fe_amp yet, so the Makefile writes build/scratch/fe_amp.toml (kind analog, the locked corners copied) for the extraction and for `signoff run build/scratch/fe_amp.toml --only drc,lvs,pex`. The merge keeps every resistor and MIM unit as extracted. Magic names the resistors res_high_po_0p35, which the kit's combined models define as res_high_po at a width of 0.35 um. The estimated wire loads of fe_amp have been removed from its schematic, because LVS refuses ideal elements and the extraction replaces them.
+`make layout` draws build/layout/fe_amp.gds, extracts it with `signoff extract` on the front end's configuration and merges the fingers into build/layout/fe_amp_merged.spice, by the same rules as fe_pair and fe_core. The merge keeps every resistor and MIM unit as extracted. Magic names the resistors res_high_po_0p35, which the kit's combined models define as res_high_po at a width of 0.35 um. The estimated wire loads of fe_amp have been removed from its schematic, because LVS refuses ideal elements and the extraction replaces them.
 
 ## Results
 
-| figure | value | run |
-|---|---|---|
-| DRC, KLayout deck and Magic full rules | no violation | `signoff run build/scratch/fe_amp.toml --only drc,lvs,pex` |
-| LVS | 57 devices and 9 ports match | same run |
-| area | 3132 um2 | same run (fe_amp.area_um2) |
-| wiring capacitance | 495 fF | same run (fe_amp.wiring_fF) |
+The tail was doubled and the Miller capacitor taken from three to six units after the first drawing (see the front-end notes), and the script drew both changes with no other edit. The figures below come from `signoff run signoff/guardtherm_fe.toml --only drc,lvs,pex` at the merge of the drawn fe_amp, and the loop bench from `signoff sim signoff/guardtherm.toml loop` on the extracted front end at the same commit.
 
-Most of the wiring capacitance is between the supplies (174 fF) and between nz and out (114 fF). The latter lies between the plates' metal around the capacitor's edges, which the kit's MIM model leaves out since it counts area alone, and it adds about 5 % to the Miller capacitance. n1 carries 11 fF and d1 51 fF.
+| figure | value |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS | 61 devices and 9 ports match |
+| area | 6210 um2 |
+| wiring capacitance | 880 fF |
+| pm_deg, tt, ss, ff | 86.6, 85.7, 88.4 |
 
-Loop bench on a scratch copy of signoff/guardtherm.toml in which fe_amp has its layout and the merged netlist as its extraction, with fe_pair extracted and fe_core on the schematic:
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| pm_deg, extracted fe_amp | 65.5 | 63.0 | 66.8 |
-| ugf_mhz, extracted fe_amp | 0.155 | 0.126 | 0.187 |
-| pm_deg, schematic without wire loads | 64.4 | 62.0 | 65.6 |
-
-Splitting the resistors into segments moved pm_deg from 64.19 to 64.24 at tt and from 61.81 to 61.90 at ss on the schematic, and the frontend bench's dvgs_mv from 64.565 to 64.566 mV at tt.
+The wiring between nz and out is 229 fF, along the plates' metal at the capacitor's edges, which the kit's MIM model leaves out since it counts area alone. It adds about 5 % to the Miller capacitance. With the first drawing, three units and one tail device, the loop bench gave 65.5°, 63.0° and 66.8° at tt, ss and ff on the extracted fe_amp with fe_core on its schematic.
 
 ## Planted fault
 
-tests/faults/miller_to_ground.patch puts the capacitor's bottom plate on vss in the schematic and in the drawing alike, where the plate's contact drops to the p+ ring. LVS still matches, and on a scratch copy with the patch applied and `make layout` run, the loop bench on the extracted fe_amp gave pm_deg of −111.3° at ss, −85.9° at tt and −53.5° at ff, against 63.0°, 65.5° and 66.8° without it. Once fe_amp's extraction is simulated, the fault's entry must rebuild the layout (`build = "make layout"`).
+tests/faults/miller_to_ground.patch puts the capacitor's bottom plate on vss in the schematic and in the drawing alike, where the plate's contact drops to the p+ ring. LVS still matches. With the first drawing (three units), on a scratch copy with the patch applied and `make layout` run, the loop bench on the extracted fe_amp gave pm_deg of −111.3° at ss, −85.9° at tt and −53.5° at ff. The fault's entry rebuilds the layout (`build = "make layout"`), because the extraction is what every bench simulates.
 
 ## Design failures
 

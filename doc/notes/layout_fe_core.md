@@ -34,7 +34,7 @@ The labels are written in the schematic's port order, every one on metal in the 
 
 ## Building
 
-`make layout` draws build/layout/fe_core.gds and then writes build/layout/fe_core_merged.spice with `signoff extract` and `layout/merge_fingers.py`, as for fe_pair. fe_core is in no configuration's cell list yet, so the Makefile writes a scratch configuration, build/scratch/fe_core.toml, from the locked corners of guardtherm_fe.limits.toml with `cells = ["fe_core"]`, and extracts from it. merge_fingers.py keeps the resistor segments and the MIM unit as drawn and drops the two dummy segments. Only the three iota units merge, into one device of W = 3 µm and nf = 3.
+`make layout` draws build/layout/fe_core.gds and then writes build/layout/fe_core_merged.spice with `signoff extract` on the front end's configuration and `layout/merge_fingers.py`, as for fe_pair. merge_fingers.py keeps the resistor segments and the MIM unit as drawn and drops the two dummy segments. Only the three iota units merge, into one device of W = 3 µm and nf = 3.
 
 The schematic has lost its estimated wire loads, because LVS refuses ideal elements and the extraction now supplies the wiring.
 
@@ -42,7 +42,7 @@ The schematic has lost its estimated wire loads, because LVS refuses ideal eleme
 
 | figure | value | run |
 |---|---|---|
-| DRC, KLayout deck and Magic full rules | no violation | `signoff run build/scratch/fe_core.toml --only drc,lvs,pex` |
+| DRC, KLayout deck and Magic full rules | no violation | `signoff run signoff/guardtherm_fe.toml --only drc,lvs,pex` |
 | LVS | 48 devices and 11 ports match | same run |
 | area | 2944 um2 | same run (fe_core.area_um2) |
 | wiring capacitance | 372 fF | same run (fe_core.wiring_fF) |
