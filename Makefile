@@ -43,7 +43,7 @@ build/layout/%_merged.spice: build/layout/%.gds ip/%.sp layout/merge_fingers.py
 	signoff extract -D merged= signoff/guardtherm_fe.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
-layout-png: doc/fe_pair.png
+layout-png: $(foreach cell,$(DRAWN),doc/$(cell).png)
 
 # the datasheet's error and bit-density curves from the trim bench at tt, ss and ff with its 100 samples
 plots: all
@@ -51,8 +51,8 @@ plots: all
 	signoff sim signoff/guardtherm.toml trim -j 4 --out build/plots
 	python3 doc/plots.py build/plots doc
 
-doc/fe_pair.png: build/layout/fe_pair.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+doc/%.png: build/layout/%.gds layout/%.tcl layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ layout/$*.tcl
 
 unit:
 	python3 -m unittest discover -s tests

@@ -6,7 +6,7 @@ specification and the plan alone. Each fault found is kept here with its failing
 severity, the fix carried by the design and the run that covers it. A result is entered only
 where that run was made. Every result in the first two tables comes from `signoff run` in a fresh
 clone of commit 287f62a, on the schematic with estimated wire loads, unless the entry names
-another run. The third table gives its own runs.
+another run. The third and fourth tables give their own runs.
 
 First review
 ------------
@@ -175,3 +175,68 @@ fe_pair extracted, unless the entry names another run.
      - Area targets move 1,500 µm² from fe_amp: 6,500 µm² for fe_pair and fe_core together.
      - guardtherm_fe sign-off: fe_pair drawn in 5,782 µm². fe_core is not drawn, so the target
        for the two together is not judged yet.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The landed channel with fe_pair drawn was rerun in a fresh clone and at crossings and mismatch
+draws outside CI, and read as netlists. The second-phase plan was then reviewed from the
+specification, the plan and the locked limits alone. Results in this table come from `signoff sim`
+runs at commit f6f47a1 with fe_pair, fe_core and fe_amp drawn and extracted, unless the entry names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R8
+     - ss, −20 °C, 1.62 V: the start-up takes 38.7 µs, and one of 30 mismatch samples took
+       50.15 µs, with an overshoot to 3.2 times, a dip to a third and a slow recovery. The
+       128-cycle settle leaves little reserve once the rest of the front end is extracted.
+     - major
+     - The op amp's tail is doubled and its Miller capacitor taken from three to six units. The
+       load's diode, with about 3 pF of gate, had slewed for some 20 µs after the overshoot while
+       the op amp drove vgp the wrong way. The startup bench prints the overshoot, and the
+       frontend bench the start-up's share of ΔVGS from fe_core's port currents.
+     - startup bench at ss: 16.65 µs, overshoot 2.52 times (commit 11dc70f). frontend bench:
+       13.4 to 19.4 µs over the corners, 16.3 µs at tt and −20 °C, 16.7 to 24.0 µs at the
+       crossings. The timer trips with vs at 0.79 to 1.03 of its final value, and the start-up
+       moves ΔVGS by at most 0.012 µV. MISMATCH_RESULT
+   * - R9
+     - The loop keeps 61.8 to 65.4° at the corners but 47.5° at ss with low resistors and
+       capacitors, and the Miller capacitor's and nulling resistor's parasitics were estimates.
+     - major
+     - The same doubled tail and six Miller units, with fe_amp drawn and extracted.
+     - loop bench on the extracted front end: 86.5, 85.6 and 88.2° at tt, ss and ff, and 76.9 to
+       93.0° at the four crossings, the least with slow devices and low resistors and capacitors.
+   * - R11
+     - ss, 1.98 V: a settled sample's end-of-phase vs scattered by up to 20 µV and left the
+       25 µV band again at 48 µs, a b-dependent converter error as well as a false start-up miss.
+     - major
+     - Not fixed. The density bench prints vs_b_pct. A scratch deck that fed the feedback arrays
+       from an ideal copy of vref brought it from 0.092 to 0.018 %, so the path runs from the
+       arrays' charge on vref through the replica's mirror into vgp. Decoupling vs, vgp or vref
+       did not bring it under 0.035 %. A cascode on the replica's mirror or a separate replica
+       for the feedback arrays, both in fe_pair, are the candidates. Listed in `signoff/pending`.
+     - density bench at every corner and supply end, vs_b_pct: 0.011 to 0.060 % at tt, 0.022
+       to 0.092 % at ss and 0.002 to 0.017 % at ff, against 0.02 %. vref_b_pct stays within
+       0.011 %.
+   * - R12
+     - The loop bench read the tail device's vds and vdsat, the OTA bench the sink's gm and the
+       frontend bench the start-up devices' drain currents by name, which an extracted block
+       renumbers. A deck that builds the whole analog top stops on unknown subcircuits in a
+       configuration that lists only its drawn cells.
+     - major
+     - Node voltages and port currents through sense sources: the tail's vds from its node,
+       the sink's gm from the shift of vc when 1 nA is fed into each sink's drain, and the
+       start-up's currents at fe_core's v1 and ikick ports. guardtherm_fe lists the converter's
+       blocks with an empty layout.
+     - loop, startup and pair rows of guardtherm_fe on the three extracted blocks, and every
+       bench of guardtherm on them. The OTA bench's node-based gm is 25.380 µS against the
+       device's 25.371 µS at tt, and the common-mode phase margin 89.19° against 89.21°
+       (schematic).
