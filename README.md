@@ -5,7 +5,7 @@ guardtherm is a temperature-sensor IP for SKY130 that uses no bipolar junction, 
 ```
               vdda                                              vccd
                |                                                  |
-  pd ----+--> frontend: fe_pair (drawn) + fe_core + fe_amp    tsense_ctrl (SystemVerilog, on clkg)
+  pd ----+--> frontend: fe_pair + fe_core + fe_amp (drawn)    tsense_ctrl (SystemVerilog, on clkg)
          |    |  |  +-- iota --> int_ota                         |  ^    |
          |    vs  vref (replica VGS1)                            |  b    +--> count[13:0], done
          |    |   |                                         run, rst, chop
@@ -41,7 +41,7 @@ The datasheet, `doc/datasheet.md`, gives every figure with its conditions, sourc
 
 The circuits and benches behind the runs at a7c8b59 and 287f62a have not changed since. The trim bench leaves out the end-of-phase departure of vs and vref, which is listed in `signoff/pending` with the other open items. `make test` prints that list.
 
-Four planted faults are [[fault]] entries, each a patch applied to a copy: `miller_to_ground` (caught by loop_phase_margin), `ota_sink_length` (the OTA's gain falls in the model's block simulation, caught by integrator_leak), `chop_late` (caught by logic_bench) and, in the drawn core's configuration, `floating_mn2` (refused by the extraction match of `make layout`).
+Five planted faults are [[fault]] entries, each a patch applied to a copy: `miller_to_ground` (the Miller capacitor's plate on vss in the schematic and the drawing alike, so that LVS still matches, caught by loop_phase_margin on the rebuilt extraction), `ota_sink_length` (the OTA's gain falls in the model's block simulation, caught by integrator_leak), `chop_late` (caught by logic_bench) and, in the front end's configuration, `floating_mn2` and `fe_core_segment_short` (both refused by the extraction match of `make layout`).
 
 ## Set-up
 
@@ -52,30 +52,32 @@ make
 make test
 ```
 
-`make` compiles the logic for cosimulation, maps it with Yosys to a gate netlist on the kit's sky130_fd_sc_hd cells for the power benches' post scripts (`make gates`), draws fe_pair and fe_core with Magic into `build/layout/`, and writes their extracted netlists with the parallel fingers merged. The sign-off configurations simulate fe_pair's, and fe_core's is extracted from a scratch configuration under `build/scratch/` until a configuration lists it. `make test` runs the unit tests of the model and the layout scripts, prints the list of open items, `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`: `guardtherm.toml` for the channel (kind models) and `guardtherm_fe.toml` for the drawn core (kind analog, DRC, LVS and one row).
+`make` compiles the logic for cosimulation, maps it with Yosys to a gate netlist on the kit's sky130_fd_sc_hd cells for the power benches' post scripts (`make gates`), draws fe_pair, fe_core and fe_amp with Magic into `build/layout/`, and writes their extracted netlists with the parallel fingers merged, which the sign-off configurations simulate. `make test` runs the unit tests of the model and the layout scripts, prints the list of open items, `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`: `guardtherm.toml` for the channel (kind models) and `guardtherm_fe.toml` for the drawn front end (kind analog, DRC, LVS and one row on each drawn block).
 
 | target | what it does |
 |---|---|
 | `make sim BENCH=chain CORNER=ss` | one bench at one corner |
 | `make master-curve` | refits the master curve at tt without mismatch and writes `model/master_curve.py` |
-| `make layout-png` | draws `doc/fe_pair.png` from the GDS |
+| `make layout-png` | draws `doc/fe_pair.png`, `doc/fe_core.png` and `doc/fe_amp.png` from the GDS |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
-| `make startup-mismatch` | the startup bench with 30 mismatch samples at ss, −20 °C, 1.62 and 1.98 V |
+| `make startup-mismatch` | the startup bench with 100 mismatch samples at ss, −20 °C, 1.62 and 1.98 V |
 | `make ramp` | power-on with pd high, and with pd low followed by a pd pulse |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, in `build/flow` |
 | `make gates` | the logic's gate netlist on the kit's cell SPICE, in `build/logic`, for the power rows |
 | `make plots` | the trim bench at tt, ss and ff with its samples, then `doc/trimmed_error.png` and `doc/bit_density.png` |
 
-![fe_pair layout](doc/fe_pair.png)
+![fe_pair layout](doc/fe_pair.png) ![fe_core layout](doc/fe_core.png)
+
+![fe_amp layout](doc/fe_amp.png)
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| fe_pair | ip/fe_pair.sp | the drawn matched core: sensing pair MN1 (1 unit) and MN2 (8 units), replica diode for vref, PMOS mirrors, the op amp's nfet_01v8_lvt input pair |
-| fe_core | ip/fe_core.sp | res_high_po degeneration, bias outputs iamp and iota, start-up with its timer, power-down switches |
-| fe_amp | ip/fe_amp.sp | the rest of the two-stage Miller op amp: load, tail, PMOS second stage with a degenerated sink, compensation |
-| frontend | ip/frontend.sp | wiring of fe_pair, fe_core and fe_amp |
+| fe_pair | ip/fe_pair.sp, layout/fe_pair.tcl | the drawn matched core: sensing pair MN1 (1 unit) and MN2 (8 units), replica diode for vref, PMOS mirrors, the op amp's nfet_01v8_lvt input pair |
+| fe_core | ip/fe_core.sp, layout/fe_core.tcl | res_high_po degeneration, bias outputs iamp and iota, start-up with its timer, power-down switches |
+| fe_amp | ip/fe_amp.sp, layout/fe_amp.tcl | the rest of the two-stage Miller op amp: load, tail, PMOS second stage with a degenerated sink, compensation |
+| frontend | ip/frontend.sp | wiring of fe_pair, fe_core and fe_amp, with the estimated wires between them |
 | int_ota | ip/int_ota.sp | fully differential folded cascode with an NMOS pair, input and output choppers, switched-capacitor CMFB, vcm reference |
 | comparator | ip/comparator.sp | StrongARM latch with a NAND SR latch |
 | sampler | ip/sampler.sp | transmission-gate switches, cap_mim_m3_1 units of 25 fF: input arrays 3C, feedback arrays 5C and 4C, Cint = 8C a side, reset switches |
