@@ -71,27 +71,27 @@ Conditions are tt at 27 °C and 1.8 V, ss at −20 °C and 1.62 V, and ff at 80 
 | resolution figure of merit, energy × resolution² | osr 13 | | 0.87 | | nJ·K² | estimate from C and N | C, N |
 | power-down current, every supply | tt, 27 °C, 1.8 V | | 7.3 | | nA | schematic with extracted fe_pair, logic on cell SPICE | I |
 | power-down current, for information | ff, 80 °C, 1.98 V | | | 230 | nA | as above | I |
-| area of the drawn front-end core (fe_pair) | | | 5,782 | | µm² | layout | F |
+| area of the drawn front end (fe_pair, fe_core and fe_amp) | | | 14,936 | | µm² | layout | F |
 | area of the logic, routed core | | | 3,943 | | µm² | stock flow | R |
-| area of the other blocks, estimate | | | 8,593 | | µm² | twice their devices' own area, from the schematics | E |
+| area of the converter's blocks, estimate | | | 3,027 | | µm² | twice their devices' own area, from the schematics | E |
 
 The limits that the specification sets are ±2.5 °C on the trimmed error (±2.0 °C as a stretch), 0.15 to 0.85 on μ, 50 µs on start-up, 45° on each phase margin, 0.5 mV on the op amp's offset σ, 0.2 °C on the resolution, ±2 counts on the channel's count and on the model's agreement, 100 µW of active power and 50 nA of power-down current at tt. The ±0.2 mV on the change of ΔVGS with the supply is the project's own limit, from the trim's budget.
 
 At osr 6 the 128-cycle settle takes two thirds of the window from pd release to done. In run C, on the schematic with the extracted fe_pair, the settle and the counting draw 71.0 and 46.3 µW at tt (analog part), 33.7 and 30.7 µW at ss, and 133.4 and 68.2 µW at ff. In a noiseless simulation the comparator rests at exactly zero input through the settle, so its outputs can sit near mid-rail and draw current that offset and noise would not leave in silicon. The logic adds 1.74 µW at tt. The osr 13 energy is the analog settle power over 64.9 µs, the analog counting power over 4.096 ms and the logic's average power over the whole window. In run I, power-down current at tt is 4.9 nA from the analog part and 2.4 nA from the logic, and at ff, 80 °C it is 212 nA and 17 nA.
 
-The area estimate of the blocks not yet drawn is twice the active area of their MOS devices, the plate area of their MIM capacitors and the body area of their resistors (`python3 doc/area_estimate.py`). The same rule gives 7,995 µm² for fe_pair, which is drawn in 5,782 µm², so the estimate leans high.
+The area estimate of the blocks not yet drawn is twice the active area of their MOS devices, the plate area of their MIM capacitors and the body area of their resistors (`python3 doc/area_estimate.py`). The same rule gives 7,995, 1,461 and 6,645 µm² for fe_pair, fe_core and fe_amp, which are drawn in 5,782, 2,944 and 6,210 µm², so it leans high for matched arrays and low for a block of many small devices. fe_amp's width is set by its row of six Miller units, and the n-well beside its load quad is half empty.
 
 | block | drawn or estimated area |
 |---|---|
 | fe_pair | 5,782 µm², drawn |
-| fe_core | 1,379 µm² |
-| fe_amp | 4,187 µm² |
+| fe_core | 2,944 µm², drawn |
+| fe_amp | 6,210 µm², drawn |
 | int_ota | 1,677 µm² |
 | sampler | 1,005 µm² |
 | comparator | 47 µm² |
 | clkgen | 298 µm² |
 | tsense_ctrl | 3,943 µm², routed core |
-| total | about 18,300 µm² |
+| total | about 21,900 µm² |
 
 ### Error before and after trim
 
