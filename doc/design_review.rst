@@ -234,9 +234,11 @@ another run.
      - major
      - Node voltages and port currents through sense sources: the tail's vds from its node,
        the sink's gm from the shift of vc when 1 nA is fed into each sink's drain, and the
-       start-up's currents at fe_core's v1 and ikick ports. guardtherm_fe lists the converter's
-       blocks with an empty layout.
-     - loop, startup and pair rows of guardtherm_fe on the three extracted blocks, and every
-       bench of guardtherm on them. The OTA bench's node-based gm is 25.380 µS against the
+       start-up's currents at fe_core's v1 and ikick ports. A row whose deck holds an undrawn
+       block is met only on the schematic, so guardtherm_fe judges the start-up row with the
+       frontend bench, the front end alone with the sampler's stand-in loads, and lists only
+       the three drawn blocks.
+     - pair, start-up and loop rows of guardtherm_fe on the three extracted blocks (19.4 µs
+       and 85.6° at ss), and every bench of guardtherm on them. The OTA bench's node-based gm is 25.380 µS against the
        device's 25.371 µS at tt, and the common-mode phase margin 89.19° against 89.21°
        (schematic).
