@@ -43,7 +43,7 @@ The master curve is a product constant, fitted at the typical corner without mis
 
 | c0 | c1 | c2 |
 |---|---|---|
-| −284.8356 °C | 1177.2198 °C | −472.7436 °C |
+| −283.4606 °C | 1173.7298 °C | −466.7752 °C |
 
 ## Characteristics
 

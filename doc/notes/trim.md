@@ -28,11 +28,13 @@ The same run then simulates the sampler's arrays, the comparator's trip point, t
 
 The master curve is T = c0 + c1 x + c2 x², with x = μ/(1 + μ), which is 3 ΔVGS/(VGS1 + 3 ΔVGS). It is fitted by least squares to the model's noiseless readings at 1.8 V of the trim bench at tt without mismatch, and every corner reads the same coefficients. `make master-curve` runs `signoff sim signoff/guardtherm.toml trim --corner tt --samples 0 --out build/master_curve` (with `--samples 0` the run folder is `tt` and its header sets MC_MM_SWITCH=0) and then `python3 -m model.fit_master_curve`, which writes `model/master_curve.py`. The fit needs only the 1.8 V points, so the target goes on to the fit when the bench fails elsewhere, and prints that it did. The fit itself fails on a missing table, a missing 1.8 V temperature or a 1.8 V point that is not running.
 
-Coefficients from `make master-curve` on the schematic with estimated wire loads:
+Coefficients from `make master-curve` at commit 9695464, with fe_pair, fe_core and fe_amp extracted and the converter's blocks on their schematics:
 
 | c0 | c1 | c2 | worst residual at tt, 1.8 V |
 |---|---|---|---|
-| -266.431 | 1075.08 | -350.178 | 0.040 C |
+| -283.461 | 1173.73 | -466.775 | 0.044 C |
+
+The fit before the front end was drawn, at commit f9f3dcb with fe_pair alone extracted, gave −284.836, 1177.22 and −472.744 with a worst residual of 0.029 C. The results below are from that commit and its coefficients.
 
 A quadratic in μ itself, fitted to the same points, left a worst residual of 0.231 C, against the 0.2 C budget line for the master curve. One count of 8192 is about 0.06 C, so the quadratic in x sits near the quantisation of the readings.
 
