@@ -47,37 +47,38 @@ The master curve is a product constant, fitted at the typical corner without mis
 
 ## Characteristics
 
-Conditions are tt at 27 °C and 1.8 V, ss at −20 °C and 1.62 V, and ff at 80 °C and 1.98 V, with the resistor and capacitor corners following the process. The drawn fe_pair is simulated as its extracted netlist (Magic, capacitance only, parallel fingers merged) in every run. The other blocks are schematics with estimated wire loads. Min and max are over the three corners unless stated, and "model" marks a figure of the Python model of error and noise, whose parameters come from block simulations at the same corner.
+Conditions are tt at 27 °C and 1.8 V, ss at −20 °C and 1.62 V, and ff at 80 °C and 1.98 V, with the resistor and capacitor corners following the process. The drawn front end (fe_pair, fe_core and fe_amp) is simulated as its extracted netlists (Magic, capacitance only, parallel fingers merged) in every run, with estimated wires between the three blocks. The converter's blocks are schematics with estimated wire loads. Min and max are over the three corners unless stated, and "model" marks a figure of the Python model of error and noise, whose parameters come from block simulations at the same corner.
 
 | parameter | conditions | min | typ (tt) | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| error after two-point trim and master curve | −20 to 80 °C, 1.62 to 1.98 V, 100 mismatch samples a corner | −0.29 | −0.16 to 0.24 | 1.02 | °C | model, extracted fe_pair | T |
-| error with the master curve and no trim, 3σ | as above | −11.70 | −7.78 to 7.74 | 11.61 | °C | model, extracted fe_pair | T |
-| change of the trimmed reading from 1.8 V to 1.62 or 1.98 V | 100 samples a corner | −0.067 | ±0.065 | 0.067 | °C | model, extracted fe_pair | T |
-| resolution, rms of one conversion | osr 13, at each corner's temperature | 0.061 | 0.066 | 0.073 | °C | model, noise from .noise | N |
-| bit density μ = 3·ΔVGS/VGS1 | −20 and 80 °C, 1.62 and 1.98 V | 0.326 | 0.335 to 0.572 | 0.589 | | schematic with extracted fe_pair | D |
-| count less 64·μ, whole channel | osr 6, μ from the operating point | 0.22 | 0.39 | 0.46 | counts | schematic with extracted fe_pair | C |
-| model's count less the transistors' count | osr 6 | 0 | 0 | 0 | counts | model against schematic | C |
-| start-up, ΔVGS within 25 µV of final | ss, −20 °C, 1.62 V | | | 38.65 | µs | schematic with extracted fe_pair | S |
-| change of ΔVGS from 1.62 to 1.98 V | −20, 27 and 80 °C | 0.002 | 0.005 to 0.022 | 0.024 | mV | schematic with extracted fe_pair | P |
-| front-end loop phase margin | | 61.8 | 64.2 | 65.4 | ° | schematic with extracted fe_pair | L |
-| front-end op amp offset, σ | 100 mismatch samples | | 0.396 | | mV | schematic with extracted fe_pair | O |
-| integrator OTA phase margin, differential and common mode | | 80.9 and 86.4 | 81.4 and 89.2 | 81.4 and 89.6 | ° | schematic | A |
-| integrator OTA gain | | 77.2 | 78.0 | 78.0 | dB | schematic | N |
-| active power, pd release to done | osr 6 | | 64.6 | | µW | schematic with extracted fe_pair, logic on cell SPICE | C |
-| analog part of it | osr 6 | 32.7 | 62.9 | 111.9 | µW | schematic with extracted fe_pair | C |
-| energy per conversion | osr 6 | | 6.3 | | nJ | schematic with extracted fe_pair, logic on cell SPICE | C |
-| energy per conversion, estimate | osr 13 | | 201 | | nJ | from the settle and counting powers of C | C |
-| resolution figure of merit, energy × resolution² | osr 13 | | 0.87 | | nJ·K² | estimate from C and N | C, N |
-| power-down current, every supply | tt, 27 °C, 1.8 V | | 7.3 | | nA | schematic with extracted fe_pair, logic on cell SPICE | I |
-| power-down current, for information | ff, 80 °C, 1.98 V | | | 230 | nA | as above | I |
-| area of the drawn front end (fe_pair, fe_core and fe_amp) | | | 14,936 | | µm² | layout | F |
+| error after two-point trim and master curve | −20 to 80 °C, 1.62 to 1.98 V, 100 mismatch samples a corner | −0.37 | −0.22 to 0.28 | 0.78 | °C | model, extracted front end | CI |
+| error with the master curve and no trim, 3σ | as above | −11.54 | −7.67 to 7.55 | 11.19 | °C | model, extracted front end | CI |
+| change of the trimmed reading from 1.8 V to 1.62 or 1.98 V | 100 samples a corner | −0.18 | −0.13 to −0.06 | 0.07 | °C | model, extracted front end | CI |
+| resolution, rms of one conversion | osr 13, at each corner's temperature | 0.061 | 0.066 | 0.072 | °C | model, noise from .noise | CI |
+| bit density μ = 3·ΔVGS/VGS1 | −20 and 80 °C, 1.62 and 1.98 V | 0.324 | 0.333 to 0.569 | 0.585 | | extracted front end, converter on the schematic | CI |
+| count less 64·μ, whole channel | osr 6, μ from the operating point | −0.31 | 0.52 | 0.52 | counts | extracted front end, converter on the schematic | CI |
+| model's count less the transistors' count | osr 6 | 0 | 0 | 0 | counts | model against transistors | CI |
+| start-up, ΔVGS within 25 µV of final, sampled by the clocked converter | ss, −20 °C, 1.62 V | | | 17.15 | µs | extracted front end, converter on the schematic | CI |
+| start-up of the front end alone | ss, −20 °C, 1.62 V | | | 19.42 | µs | extracted front end | CI |
+| change of ΔVGS from 1.62 to 1.98 V | −20, 27 and 80 °C | 0.033 | 0.039 to 0.044 | 0.049 | mV | extracted front end | CI |
+| front-end loop phase margin | | 85.6 | 86.5 | 88.2 | ° | extracted front end | CI |
+| front-end op amp offset, σ | 100 mismatch samples | | 0.384 | | mV | extracted front end | CI |
+| integrator OTA phase margin, differential and common mode | | 80.9 and 86.4 | 81.4 and 89.2 | 81.4 and 89.6 | ° | schematic | CI |
+| integrator OTA gain | | 77.2 | 78.0 | 78.0 | dB | schematic | CI |
+| active power, pd release to done | osr 6 | | 64.7 | | µW | extracted front end, converter on the schematic, logic on cell SPICE | CI |
+| analog part of it | osr 6 | 33.2 | 63.0 | 110.9 | µW | extracted front end, converter on the schematic | CI |
+| energy per conversion | osr 6 | | 6.3 | | nJ | extracted front end, converter on the schematic, logic on cell SPICE | CI |
+| energy per conversion, estimate | osr 13 | | 205 | | nJ | from the settle and counting powers | CI |
+| resolution figure of merit, energy × resolution² | osr 13 | | 0.89 | | nJ·K² | estimate | CI |
+| power-down current, every supply | tt, 27 °C, 1.8 V | | 7.5 | | nA | extracted front end, converter on the schematic, logic on cell SPICE | CI |
+| power-down current, for information | ff, 80 °C, 1.98 V | | | 230 | nA | schematic with extracted fe_pair, logic on cell SPICE | I |
+| area of the drawn front end (fe_pair, fe_core and fe_amp) | | | 14,936 | | µm² | layout | CI |
 | area of the logic, routed core | | | 3,943 | | µm² | stock flow | R |
 | area of the converter's blocks, estimate | | | 3,027 | | µm² | twice their devices' own area, from the schematics | E |
 
 The limits that the specification sets are ±2.5 °C on the trimmed error (±2.0 °C as a stretch), 0.15 to 0.85 on μ, 50 µs on start-up, 45° on each phase margin, 0.5 mV on the op amp's offset σ, 0.2 °C on the resolution, ±2 counts on the channel's count and on the model's agreement, 100 µW of active power and 50 nA of power-down current at tt. The ±0.2 mV on the change of ΔVGS with the supply is the project's own limit, from the trim's budget.
 
-At osr 6 the 128-cycle settle takes two thirds of the window from pd release to done. In run C, on the schematic with the extracted fe_pair, the settle and the counting draw 71.0 and 46.3 µW at tt (analog part), 33.7 and 30.7 µW at ss, and 133.4 and 68.2 µW at ff. In a noiseless simulation the comparator rests at exactly zero input through the settle, so its outputs can sit near mid-rail and draw current that offset and noise would not leave in silicon. The logic adds 1.74 µW at tt. The osr 13 energy is the analog settle power over 64.9 µs, the analog counting power over 4.096 ms and the logic's average power over the whole window. In run I, power-down current at tt is 4.9 nA from the analog part and 2.4 nA from the logic, and at ff, 80 °C it is 212 nA and 17 nA.
+At osr 6 the 128-cycle settle takes two thirds of the window from pd release to done. In run CI the settle and the counting draw 70.8 and 47.1 µW at tt (analog part), 34.1 and 31.2 µW at ss, and 131.8 and 68.4 µW at ff. In a noiseless simulation the comparator rests at exactly zero input through the settle, so its outputs can sit near mid-rail and draw current that offset and noise would not leave in silicon. The logic adds 1.74 µW at tt. The osr 13 energy is the analog settle power over 64.9 µs, the analog counting power over 4.096 ms and the logic's average power over the whole window. In run CI, power-down current at tt is 5.0 nA from the analog part and 2.5 nA from the logic. At ff, 80 °C it was 212 nA and 17 nA in run I, made before fe_core and fe_amp were drawn, and was not rerun.
 
 The area estimate of the blocks not yet drawn is twice the active area of their MOS devices, the plate area of their MIM capacitors and the body area of their resistors (`python3 doc/area_estimate.py`). The same rule gives 7,995, 1,461 and 6,645 µm² for fe_pair, fe_core and fe_amp, which are drawn in 5,782, 2,944 and 6,210 µm², so it leans high for matched arrays and low for a block of many small devices. fe_amp's width is set by its row of six Miller units, and the n-well beside its load quad is half empty.
 
@@ -97,15 +98,15 @@ The area estimate of the blocks not yet drawn is twice the active area of their 
 
 ![error before and after trim](trimmed_error.png)
 
-`make plots` draws this figure and the next from the trim bench at tt, ss and ff with 100 mismatch samples each. Each band spans every sample at 1.62, 1.8 and 1.98 V. The trim points carry the noise of 32 averaged conversions, seeded for each sample. The ff corner keeps the largest trimmed error, about 1 °C at −20 °C, because its curvature differs most from the typical master curve.
+These figures and the next were drawn by `doc/plots.py`, the second step of `make plots`, from the trim bench's 100 mismatch samples at each of tt, ss and ff in run CI. Each band spans every sample at 1.62, 1.8 and 1.98 V. The trim points carry the noise of 32 averaged conversions, seeded for each sample. The ff corner keeps the largest trimmed error, about 0.8 °C at −20 °C, because its curvature differs most from the typical master curve.
 
-The table gives the model's figures from run T.
+The table gives the model's figures from run CI.
 
 | corner | before trim, 3σ about the mean | after trim, every sample | at 1.8 V alone |
 |---|---|---|---|
-| tt | −7.78 to 7.74 °C | −0.16 to 0.24 °C | −0.16 to 0.24 °C |
-| ss | −11.70 to 0.16 °C | −0.29 to 0.13 °C | −0.29 to 0.10 °C |
-| ff | 0.06 to 11.61 °C | 0.21 to 1.02 °C | 0.16 to 1.02 °C |
+| tt | −7.67 to 7.55 °C | −0.22 to 0.28 °C | −0.14 to 0.24 °C |
+| ss | −11.54 to 0.02 °C | −0.37 to 0.15 °C | −0.29 to 0.10 °C |
+| ff | −0.17 to 11.19 °C | −0.15 to 0.78 °C | 0.12 to 0.78 °C |
 
 ### Bit density
 
@@ -113,40 +114,34 @@ The table gives the model's figures from run T.
 
 ### Noise
 
-The noise figures are estimates from `.noise` in run N, because ngspice's devices are silent in a transient. From 0.1 Hz to 1 kHz the front end puts 8.3 to 9.1 µV rms on ΔVGS and 10.9 to 12.2 µV rms on VGS1, and the integrator OTA has 40 to 44 µV rms at its input, which the chop once a conversion high-passes.
+The noise figures are estimates from `.noise` in run CI, because ngspice's devices are silent in a transient. From 0.1 Hz to 1 kHz the front end puts 7.8 to 8.7 µV rms on ΔVGS and 10.8 to 12.1 µV rms on VGS1, and the integrator OTA has 40 to 44 µV rms at its input, which the chop once a conversion high-passes.
 
 ### Logic
 
 | figure | value | run |
 |---|---|---|
-| self-checking testbench, failures | 0 of 96,526 checks | G |
-| reset test, unknown outputs | 0 of 1,772 checks | G |
-| routing, DRC and antenna violations after the stock flow | 0 | R |
-| worst setup slack, slow and fast corners, 5 % derate | 292.9 ns | R |
-| worst hold slack, slow and fast corners, 5 % derate | 0.115 ns | R |
+| self-checking testbench, failures | 0 of 96,526 checks | CI |
+| reset test, unknown outputs | 0 of 1,772 checks | CI |
+| routing, DRC and antenna violations after the stock flow | 0 | CI |
+| worst setup slack, slow and fast corners, 5 % derate | 292.9 ns | CI |
+| worst hold slack, slow and fast corners, 5 % derate | 0.115 ns | CI |
 | cells | 212 after Yosys for the power rows, 287 after the stock flow, 41 flip-flops | R |
 
 ## Layout
 
-![fe_pair layout](fe_pair.png)
+![fe_pair layout](fe_pair.png) ![fe_core layout](fe_core.png)
 
-fe_pair holds MN1 at the centre of a 3×3 array with the eight MN2 units around it, the replica MN1r in its own row, common-centroid PMOS mirrors, a cross-coupled input-pair quad for the op amp, dummies, guard rings and a met4 light shield tied to vss. It passes DRC and LVS in its own configuration, `signoff/guardtherm_fe.toml`.
+![fe_amp layout](fe_amp.png)
+
+fe_pair holds MN1 at the centre of a 3×3 array with the eight MN2 units around it, the replica MN1r in its own row, common-centroid PMOS mirrors, a cross-coupled input-pair quad for the op amp, dummies, guard rings and a met4 light shield tied to vss. fe_core holds the degeneration resistor as six series segments between two dummies, the timer's MIM capacitor and rows of the bias, start-up, latch and power-down devices. fe_amp holds the op amp's load as a cross-coupled quad with xm5 beside it, the two resistor serpentines, the tail, sink and bias devices, and a row of six Miller MIM units with their bottom plates on the output. Met4 covers each block against light and is tied to vss. The three blocks pass DRC and LVS in the front end's configuration, `signoff/guardtherm_fe.toml`, and are not yet assembled.
 
 ## Runs
 
-Every run is `signoff sim signoff/guardtherm.toml BENCH` at the corners named, unless stated otherwise.
-
-| run | bench and command | commit |
+| run | what was run | commit |
 |---|---|---|
-| T | trim, `--out build/final_trim -j 2`, 100 samples at tt, ss and ff | f9f3dcb |
-| N | noise, `--out build/final_noise` | f9f3dcb |
-| C | chain, `--corner C -j 1 --out build/final_chain_C` at tt, ss and ff | f9f3dcb |
-| I | idle, `--corner C -j 1 --out build/final_idle_C` at tt and ff | f9f3dcb |
-| G | logic, `--out build/final_logic` | f9f3dcb |
-| R | flow, `--out build/final_flow` | f9f3dcb |
-| D, S, L, O, P | density, startup, loop, offset and supply at tt, ss and ff | a7c8b59 |
-| A | ota at tt, ss and ff | 287f62a |
-| F | `signoff run signoff/guardtherm_fe.toml` | f9f3dcb |
-| E | `python3 doc/area_estimate.py` on the schematics under `ip/` | f9f3dcb |
+| CI | `.ci/run` in a fresh clone with an empty HOME: the unit tests, then `signoff run` on `signoff/guardtherm.toml` and `signoff/guardtherm_fe.toml`, every bench at tt, ss and ff and the trim bench with 100 samples at each; it took 17.2 minutes on 8 cores | 11650a3 |
+| I | `signoff sim signoff/guardtherm.toml idle --corner ff -j 1 --out build/final_idle_ff` | f9f3dcb |
+| R | `signoff sim signoff/guardtherm.toml flow --out build/final_flow`, for the cell counts | f9f3dcb |
+| E | `python3 doc/area_estimate.py` on the schematics under `ip/` | 11650a3 |
 
-The circuits and benches of D, S, L, O, P and A have not changed since their commits. The trim bench leaves out the end-of-phase departure of vs and vref, which the chain's post script gives as +0.39 to +0.45 % on vs and +0.04 to +0.08 % on vref over the corners. It is a gain on the reading that the two-point trim removes apart from its change over temperature. Open items are listed in `signoff/pending`.
+The logic has not changed since f9f3dcb. The trim bench leaves out the end-of-phase departure of vs and vref, which the chain's post script gives in run CI as +0.40 to +0.47 % on vs and +0.05 to +0.08 % on vref over the corners. It is a gain on the reading that the two-point trim removes apart from its change over temperature. Open items are listed in `signoff/pending`.
