@@ -203,10 +203,13 @@ another run.
        load's diode, with about 3 pF of gate, had slewed for some 20 µs after the overshoot while
        the op amp drove vgp the wrong way. The startup bench prints the overshoot, and the
        frontend bench the start-up's share of ΔVGS from fe_core's port currents.
-     - startup bench at ss: 16.65 µs, overshoot 2.52 times (commit 11dc70f). frontend bench:
+     - startup bench at ss: 17.15 µs (`.ci/run` of commit 11650a3). frontend bench:
        13.4 to 19.4 µs over the corners, 16.3 µs at tt and −20 °C, 16.7 to 24.0 µs at the
        crossings. The timer trips with vs at 0.79 to 1.03 of its final value, and the start-up
-       moves ΔVGS by at most 0.012 µV. MISMATCH_RESULT
+       moves ΔVGS by at most 0.012 µV. `make startup-mismatch` at commit d156cd2 (fe_core and
+       fe_amp on their schematics), 100 samples each: 96 and 92 within 50 µs and 95 and 90
+       within 45 µs at 1.62 and 1.98 V, medians 21.4 and 20.2 µs, slowest 59.7 and 60.7 µs. The
+       late samples are the scatter of R11, not slow start-ups, and stay listed as open.
    * - R9
      - The loop keeps 61.8 to 65.4° at the corners but 47.5° at ss with low resistors and
        capacitors, and the Miller capacitor's and nulling resistor's parasitics were estimates.

@@ -71,7 +71,7 @@ From `signoff sim signoff/guardtherm.toml BENCH --corner X` at commit f6f47a1, w
 
 amp_gain_db is the op amp's output over its differential input (v2 − v1) at 0.1 Hz in the loop bench's voltage-injection run. pair_vds_mv is the smaller drain-source voltage of the two input devices and tail_vds_mv the tail's whole drain-source voltage, both read from nodes because the drawn blocks' devices are renumbered in their extractions. The ss corner is ss, −20 °C, 1.62 V, so its headroom figures are those of the worst case. At tt and −20 °C, where the timer's margin was smallest in the first cut, the frontend bench gives settle_us 16.3, peak_ratio 2.61 and trip_ratio 1.01.
 
-The startup bench at ss gives settle_us 16.65 µs and peak_ratio 2.52 at commit 11dc70f (the extracted front end without the estimated wires between its blocks), against 38.65 µs before the tail was doubled.
+The startup bench at ss gives settle_us 17.15 µs in the `.ci/run` of commit 11650a3, whose circuits are those of f6f47a1, against 38.65 µs before the tail was doubled. The front end's own configuration judges its start-up row with the frontend bench, 19.42 µs in the same run, because a row whose deck holds an undrawn block counts only as met on the schematic.
 
 shift_mv from the supply bench, in mV, same runs:
 
@@ -87,7 +87,15 @@ The offset bench over 100 samples at tt gives a vos_mv sigma of 0.384 mV on the 
 
 ## Start-up under mismatch
 
-MISMATCH
+`make startup-mismatch` runs the startup bench, which drives the clocked sampler, with 100 mismatch samples at ss, −20 °C, at 1.62 V and at 1.98 V. The runs were made at commit d156cd2, with the doubled tail and six Miller units but fe_core and fe_amp still on their schematics with estimated wire loads, because a sample takes about 3.5 minutes on one core and the drawing was not finished when they started. settle_us counts from the release of pd to the last end-of-phase sample of vs outside 25 µV of its final value.
+
+| supply | samples | within 30 µs | within 45 µs | within 50 µs | median | slowest | peak_ratio |
+|---|---|---|---|---|---|---|---|
+| 1.62 V | 100 | 93 | 95 | 96 | 21.4 µs | 59.65 µs (sample 51) | 2.24 to 2.76 |
+| 1.98 V | 100 | 87 | 90 | 92 | 20.15 µs | 60.65 µs (sample 22) | 2.71 to 3.77 |
+
+Most samples at both supplies settle in 15 to 30 µs, against 32.65 to 50.15 µs for 30 samples of the single-unit tail. The late samples are not slow start-ups. Sample 4 at 1.98 V (58.65 µs) was rerun with each end-of-phase sample printed beside the decision b. Its vs was within 10 µV of the final value by about 27 µs. From then on it fell by 20 to 28 µV in the cycles just after b had been 1, and stayed within 10 µV while b held at 0. In the startup bench the integrator is held in reset, so b follows the OTA's and the comparator's offsets and toggles only in some samples. This is the dependence of vs on b in the open points, so the start-up's record against 45 µs waits for that fix, and the item stays in `signoff/pending`.
+
 
 ## Crossings
 
