@@ -5,10 +5,7 @@ vdd vdda 0 {vdd}
 vpd pdin 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 rpd pdin pd 1k
 
-xpair vdda 0 vgp v1 v2 vs vref d1 n1 tail fe_pair
-xcore vdda 0 pd vgp v1 v2 vs vref iamp iota ikick fe_core
-xamp vdda 0 pd d1 n1 tail vgp iamp ikick fe_amp
-xwires 0 vgp v1 v2 vs vref d1 n1 tail iamp ikick frontend_wires
+xfe vdda 0 pd vgp v1 v2 vs vref iamp iota frontend
 
 * sampler input arrays, stand-in
 csamp vs 0 150f

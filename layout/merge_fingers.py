@@ -52,8 +52,8 @@ def merge(lines):
             continue
         elif CAPACITOR.match(line):
             capacitors.append(line)
-        elif PASSIVE.match(line):
-            nets, model, rest = PASSIVE.match(line).groups()
+        elif passive := PASSIVE.match(line):
+            nets, model, rest = passive.groups()
             nets = nets.split()
             if model.startswith("sky130_fd_pr__res_") and len(set(nets)) == 1:
                 continue
