@@ -27,7 +27,7 @@ build/logic/tsense_ctrl.json: rtl/tsense_ctrl.sv logic/synth.tcl $(LIBERTY)
 build/logic/tsense_ctrl_gates.spice: build/logic/tsense_ctrl.json logic/netlist.py $(CELL_SPICE)
 	python3 logic/netlist.py $< $(CELL_SPICE) tsense_ctrl_gates $@
 
-DRAWN := fe_pair fe_core fe_amp
+DRAWN := fe_pair fe_core fe_amp sampler int_ota
 
 layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds build/layout/$(cell)_merged.spice)
 
@@ -40,7 +40,7 @@ build/layout/%.gds: layout/%.tcl
 
 # magic's netlist holds every finger and dummy, which more than doubled the channel's devices
 build/layout/%_merged.spice: build/layout/%.gds ip/%.sp layout/merge_fingers.py
-	signoff extract -D merged= signoff/guardtherm_fe.toml $*
+	signoff extract -D merged= signoff/guardtherm_adc.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout-png: $(foreach cell,$(DRAWN),doc/$(cell).png)

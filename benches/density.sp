@@ -1,6 +1,8 @@
 guardtherm density: bit density from end-of-phase samples with the sampler clocked
 .include ../ip/frontend.sp
 .include ../ip/tsense.sp
+.include ../ip/clkgen.sp
+.include ../ip/comparator.sp
 .include seed.inc
 .include clocked.inc
 

@@ -1,4 +1,5 @@
 int_ota in its integrating phase, differential and common-mode loops
+.include ../ip/comparator.sp
 
 vdd vdda 0 {vdd}
 vddref vddref 0 {vdd}
