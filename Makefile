@@ -4,7 +4,7 @@ BENCH ?= chain
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim gates layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp flow plots
+.PHONY: all cosim gates layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp flow plots attribution
 
 all: cosim gates layout
 
@@ -50,6 +50,10 @@ plots: all
 	rm -rf build/plots
 	signoff sim signoff/guardtherm.toml trim -j 4 --out build/plots
 	python3 doc/plots.py build/plots doc
+
+# the untrimmed spread split into pair, mirrors, op amp and replica, from the trim samples of the last make test
+attribution:
+	python3 -m model.attribution build/signoff/guardtherm/spec/trim
 
 doc/%.png: build/layout/%.gds layout/%.tcl layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ layout/$*.tcl

@@ -33,10 +33,14 @@ def model_figures(folder, header, netlist, temp, supply, transistors):
     blocks_folder = folder / "model"
     blocks_folder.mkdir(exist_ok=True)
     try:
-        points = blocks.frontend_sweeps(blocks_folder, header, netlist, (supply,),
-                                        tuple(temp + step for step in FIT_TEMPS))
+        temps = tuple(temp + step for step in FIT_TEMPS)
+        arrays = blocks.arrays(blocks_folder, header, netlist, supply)
+        points = blocks.frontend_sweeps(blocks_folder, header, netlist, (supply,), temps)
+        loaded = blocks.frontend_sweeps(blocks_folder, header, netlist, (supply,), temps,
+                                        blocks.sampled_load(arrays), "sweep_sampled")
+        sampled = fit_front_end(loaded)
         departure = blocks.departure(blocks_folder, header, netlist, supply)
-        channel = Channel(fit_front_end(points), blocks.arrays(blocks_folder, header, netlist, supply),
+        channel = Channel(fit_front_end(points), arrays,
                           blocks.ota(blocks_folder, header, netlist, supply, (temp,)),
                           blocks.comparator(blocks_folder, header, netlist, supply),
                           {"vs": departure["vs_departure"], "vref": departure["vref_departure"]})
@@ -45,12 +49,15 @@ def model_figures(folder, header, netlist, temp, supply, transistors):
 
     model = channel.count(supply, temp, CYCLES)
     vs, vref = channel.front.at(supply, temp)
+    vs_sampled, vref_sampled = sampled.at(supply, temp)
     return {
         "model_count": model,
         "model_mu": channel.converter(temp).density(vs, vref),
         "model_diff": model - transistors,
         "vs_departure_pct": departure["vs_departure"] * 100,
         "vref_departure_pct": departure["vref_departure"] * 100,
+        "vs_departure_model_pct": (vs_sampled / vs - 1.0) * 100,
+        "vref_departure_model_pct": (vref_sampled / vref - 1.0) * 100,
     }
 
 

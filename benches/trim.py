@@ -34,8 +34,9 @@ def main():
     seed = int(blocks.number("trim", "SIGNOFF_SEED", seed))
 
     try:
-        points = blocks.frontend_sweeps(folder, header, netlist, trim.SUPPLIES)
-        channel = Channel(fit_front_end(points), blocks.arrays(folder, header, netlist, trim.TRIM_SUPPLY),
+        arrays = blocks.arrays(folder, header, netlist, trim.TRIM_SUPPLY)
+        points = blocks.frontend_sweeps(folder, header, netlist, trim.SUPPLIES, load=blocks.sampled_load(arrays))
+        channel = Channel(fit_front_end(points), arrays,
                           blocks.ota(folder, header, netlist, trim.TRIM_SUPPLY, OTA_TEMPS, trim.TRIM_TEMPS),
                           blocks.comparator(folder, header, netlist, trim.TRIM_SUPPLY))
         noise = blocks.frontend_noise(folder, header, netlist, trim.TRIM_SUPPLY, trim.TRIM_TEMPS)
@@ -60,11 +61,14 @@ def main():
         raise SystemExit(f"trim: {error}") from None
     with open(folder / "trimmed.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("vdd", "temp", "untrimmed_c", "trimmed_c"))
+        writer.writerow(("vdd", "temp", "untrimmed_c", "trimmed_c", "one_point_c"))
         trim_used = trim.Trim(results["trim_gain"], results["trim_offset"])
-        for row in trim.errors(readings, master_curve(), trim_used):
-            writer.writerow([f"{row[0]:g}", f"{row[1]:g}"] + [f"{value:.6f}" for value in row[2:]])
+        gain_used = trim.Trim(results["one_point_gain"], 0.0)
+        for row, one_point in zip(trim.errors(readings, master_curve(), trim_used),
+                                  trim.errors(readings, master_curve(), gain_used)):
+            writer.writerow([f"{row[0]:g}", f"{row[1]:g}"] + [f"{value:.6f}" for value in (*row[2:], one_point[3])])
     results["error_noiseless_c"] = quiet["error_c"]
+    results["one_point_noiseless_c"] = quiet["one_point_error_c"]
     results["fit_residual_uv"] = channel.front.residual(points) * 1e6
     results["ota_offset_mv"] = channel.otas[trim.TRIM_TEMPS[0]].offset * 1e3
     results["comparator_trip_mv"] = channel.comparator_trip * 1e3

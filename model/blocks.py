@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from model import sweep
-from model.converter import Arrays
+from model.converter import CLOCK_PERIOD, Arrays
 from model.noise import Spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +24,10 @@ xfe vdda 0 pd vgp v1 v2 vs vref iamp iota frontend
 
 * int_ota bias input, stand-in
 xota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* the input arrays take 2 Cin vs a cycle from vs, and MN2 refills vs from the v2 branch, so the sampled
+* level is swept with that charge drawn from v2 as a current
+gsampled v2 0 vs 0 {load:.6g}
 
 * the zero-current state is also a dc solution, so the operating point starts from a seed near the
 * running one. nodes hung from vdda follow the supply.
@@ -301,30 +305,31 @@ voutn outn 0 0.95
 
 .control
 save v(vs) v(vref) v(p1d) v(p2d) v(fb2)
-tran 2n 6.2u
+tran 2n 12.2u
 let half = {supply} / 2
 let vs_dc = v(vs)[0]
 let vref_dc = v(vref)[0]
 
-* end-of-phase samples from 4 us, read 5 ns before each bottom-plate edge
+* end-of-phase samples from 10 us, read 5 ns before each bottom-plate edge. the loop takes about 8 us
+* to settle to the switching, and at 4 to 6 us vs's departure read 15 % low
 let vs_p1 = 0
 let vs_p2 = 0
 let vref_p1 = 0
 let vref_p2 = 0
 foreach n 1 2 3 4
-  meas tran edge when v(p1d)=half fall=$n td=4u
+  meas tran edge when v(p1d)=half fall=$n td=10u
   let before = edge - 5n
   meas tran sample find v(vs) at=$&before
   let vs_p1 = vs_p1 + sample / 4
   meas tran sample find v(vref) at=$&before
   let vref_p1 = vref_p1 + sample / 4
-  meas tran edge when v(p2d)=half fall=$n td=4u
+  meas tran edge when v(p2d)=half fall=$n td=10u
   let before = edge - 5n
   meas tran sample find v(vs) at=$&before
   let vs_p2 = vs_p2 + sample / 4
 end
 foreach n 1 2
-  meas tran edge when v(fb2)=half fall=$n td=4u
+  meas tran edge when v(fb2)=half fall=$n td=10u
   let before = edge - 5n
   meas tran sample find v(vref) at=$&before
   let vref_p2 = vref_p2 + sample / 2
@@ -444,25 +449,30 @@ def read_spectrum(path):
         raise SimulationError(f"{path}: {error}") from None
 
 
-def frontend(header, netlist, supply):
-    return FRONTEND.format(header=header, netlist=netlist, root=ROOT, supply=supply)
+def frontend(header, netlist, supply, load=0.0):
+    return FRONTEND.format(header=header, netlist=netlist, root=ROOT, supply=supply, load=load)
 
 
-def sweep_file(supply):
-    return f"sweep_{supply:g}.txt"
+def sampled_load(arrays):
+    """Mean current per volt of vs that the two input arrays draw, each charged to vs once a cycle."""
+    return 2.0 * arrays.input / CLOCK_PERIOD
 
 
-def frontend_sweeps(folder, header, netlist, supplies, temps=sweep.TEMPS):
-    """Running points of the front end over temperature at each supply."""
+def sweep_file(supply, name="sweep"):
+    return f"{name}_{supply:g}.txt"
+
+
+def frontend_sweeps(folder, header, netlist, supplies, temps=sweep.TEMPS, load=0.0, name="sweep"):
+    """Running points of the front end over temperature at each supply, with the sampled load in siemens."""
     step = temps[1] - temps[0]
     sweeps = "\n".join(SWEEP.format(supply=supply, first=temps[0], last=temps[-1], step=step,
-                                    file=sweep_file(supply)) for supply in supplies)
+                                    file=sweep_file(supply, name)) for supply in supplies)
     for supply in supplies:
-        (Path(folder) / sweep_file(supply)).unlink(missing_ok=True)
-    run(folder, "sweep", SWEEP_DECK.format(frontend=frontend(header, netlist, supplies[0]), sweeps=sweeps))
+        (Path(folder) / sweep_file(supply, name)).unlink(missing_ok=True)
+    run(folder, name, SWEEP_DECK.format(frontend=frontend(header, netlist, supplies[0], load), sweeps=sweeps))
     try:
         points = [point for supply in supplies
-                  for point in sweep.read_sweep(Path(folder) / sweep_file(supply), supply, temps)]
+                  for point in sweep.read_sweep(Path(folder) / sweep_file(supply, name), supply, temps)]
     except (OSError, ValueError) as error:
         raise SimulationError(str(error)) from None
     stopped = [point for point in points if not point.running]

@@ -75,6 +75,13 @@ def two_point_trim(low, high, curve):
     return Trim(gain, target_low - gain * low)
 
 
+def one_point_trim(reading, curve):
+    """Gain alone that puts the reading at the first trim temperature on the curve."""
+    if not reading > 0.0:
+        raise ValueError(f"reading of {reading} at {TRIM_TEMPS[0]:g} C; the sensor is dead or the trim point is missing")
+    return Trim(curve.density(TRIM_TEMPS[0]) / reading, 0.0)
+
+
 def errors(readings, curve, trim):
     """(supply, temperature, untrimmed error, trimmed error) in degC for every reading."""
     return [(supply, temp, curve.temperature(mu) - temp, curve.temperature(trim.apply(mu)) - temp)
@@ -82,7 +89,7 @@ def errors(readings, curve, trim):
 
 
 def figures(readings, curve, trim_points=None):
-    """Trimmed error, untrimmed error and supply shift in degC, and the trim itself.
+    """Trimmed error, untrimmed error, supply shift and one-point error in degC, and both trims.
 
     readings maps (supply, temperature) to the converted bit density, with every supply of
     SUPPLIES at one common set of temperatures that holds both trim temperatures. trim_points maps
@@ -106,6 +113,8 @@ def figures(readings, curve, trim_points=None):
         raise ValueError(f"trim points at {sorted(trim_points)}, expected {TRIM_TEMPS}")
     trim = two_point_trim(trim_points[TRIM_TEMPS[0]], trim_points[TRIM_TEMPS[1]], curve)
     trimmed = {key: curve.temperature(trim.apply(mu)) for key, mu in readings.items()}
+    gain = one_point_trim(trim_points[TRIM_TEMPS[0]], curve)
+    one_point = worst(curve.temperature(gain.apply(mu)) - key[1] for key, mu in readings.items())
 
     error = worst(trimmed[key] - key[1] for key in readings)
     error_trim_supply = worst(trimmed[TRIM_SUPPLY, temp] - temp for temp in temps)
@@ -113,4 +122,5 @@ def figures(readings, curve, trim_points=None):
     shift = worst(trimmed[supply, temp] - trimmed[TRIM_SUPPLY, temp]
                   for supply in SUPPLIES if supply != TRIM_SUPPLY for temp in temps)
     return {"error_c": error, "untrimmed_c": untrimmed, "supply_shift_c": shift,
-            "error_1v8_c": error_trim_supply, "trim_gain": trim.gain, "trim_offset": trim.offset}
+            "error_1v8_c": error_trim_supply, "trim_gain": trim.gain, "trim_offset": trim.offset,
+            "one_point_error_c": one_point, "one_point_gain": gain.gain}

@@ -1,7 +1,7 @@
 import unittest
 
 from model.modulator import incremental_count
-from model.trim import SUPPLIES, Curve, figures, two_point_trim, worst
+from model.trim import SUPPLIES, Curve, figures, one_point_trim, two_point_trim, worst
 
 # a straight line in x = mu / (1 + mu), so every reading below has an answer worked by hand
 LINE = Curve(-300.0, 1500.0, 0.0)
@@ -108,6 +108,37 @@ class Figures(unittest.TestCase):
         sample = {key: value for key, value in readings({}).items() if key[1] != 70.0}
         with self.assertRaises(ValueError):
             figures(sample, LINE)
+
+
+class OnePoint(unittest.TestCase):
+    def test_gain_error_removed(self):
+        sample = {key: converted(1.04 * density(key[1])) for key in readings({})}
+        result = figures(sample, LINE)
+        self.assertGreater(abs(result["untrimmed_c"]), 2.0)
+        self.assertLess(abs(result["one_point_error_c"]), COUNT_C)
+        self.assertAlmostEqual(result["one_point_gain"], 1 / 1.04, delta=1e-3)
+
+    def test_offset_left_by_gain(self):
+        # mu 0.01 high: at 25 C mu is 0.276596 against 0.286596, so the gain is 0.96511, and at 80 C
+        # 0.96511 * 0.349286 = 0.337098 gives x = 0.252112, which reads 78.17 C
+        sample = {key: converted(density(key[1]) + 0.01) for key in readings({})}
+        result = figures(sample, LINE)
+        self.assertAlmostEqual(result["one_point_error_c"], -1.83, delta=COUNT_C)
+        self.assertLess(abs(result["error_c"]), COUNT_C)
+
+    def test_trim_point_on_curve(self):
+        curve = Curve(-266.0, 1075.0, -350.0)
+        trim = one_point_trim(0.93 * curve.density(25.0), curve)
+        self.assertAlmostEqual(curve.temperature(trim.apply(0.93 * curve.density(25.0))), 25.0, places=9)
+        self.assertEqual(trim.offset, 0.0)
+
+    def test_missing_trim_point(self):
+        for reading in (0.0, -0.1, float("nan")):
+            with self.assertRaises(ValueError):
+                one_point_trim(reading, LINE)
+        sample = readings({})
+        with self.assertRaises(ValueError):
+            figures(sample, LINE, {70.0: sample[1.8, 70.0]})
 
 
 if __name__ == "__main__":
