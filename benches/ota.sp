@@ -26,51 +26,20 @@ rp2b p2bs p2b 1k
 
 xota vdda 0 pd ibias sump sumn outp outn vcm chop p1 p1b p2 p2b int_ota
 
-* sampling and feedback arrays, 3c + 5c + 4c a side, bottom plates at vss
-vbot bots 0 0
-rbot bots bot 1k
-xcsp1 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp2 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp3 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp4 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp5 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp6 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp7 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp8 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp9 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp10 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp11 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsp12 sump bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn1 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn2 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn3 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn4 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn5 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn6 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn7 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn8 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn9 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn10 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn11 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcsn12 sumn bot sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-
-* integrating capacitors, 8c from each input to the opposite output
-xcip1 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcip2 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcip3 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcip4 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcip5 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcip6 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcip7 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcip8 sump ln sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin1 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin2 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin3 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin4 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin5 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin6 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin7 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-xcin8 sumn lp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+* the sampler in phase 2 with b = 1: input and feedback arrays on the summing nodes, cint to the loads
+vvs vs 0 0.065
+vvref vref 0 0.45
+vp1d p1d 0 0
+vp1db p1db 0 {vdd}
+vp2d p2d 0 {vdd}
+vp2db p2db 0 0
+vfb1 fb1 0 0
+vfb1b fb1b 0 {vdd}
+vfb2 fb2 0 {vdd}
+vfb2b fb2b 0 0
+vrsti rsti 0 0
+vrstib rstib 0 {vdd}
+xsample vdda 0 vs vref vcm sump sumn lp ln p1 p1b p1d p1db p2 p2b p2d p2db fb1 fb1b fb2 fb2b rsti rstib sampler
 
 * comparator load, in reset
 vclk clks 0 0

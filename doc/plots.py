@@ -40,18 +40,20 @@ def spread(run, corner, name, column, supplies=None):
 
 
 def error_plot(run, output):
-    figure, axes = plt.subplots(2, 1, figsize=(6.0, 6.0), sharex=True)
+    figure, axes = plt.subplots(3, 1, figsize=(6.0, 8.2), sharex=True)
     for axis, column, title in ((axes[0], "untrimmed_c", "typical master curve, no trim"),
-                                (axes[1], "trimmed_c", "two-point trim at 25 and 70 C, 1.8 V")):
+                                (axes[1], "one_point_c", "one-point gain trim at 25 C, 1.8 V"),
+                                (axes[2], "trimmed_c", "two-point trim at 25 and 70 C, 1.8 V")):
         for corner, colour in CORNERS:
             temps, low, high, count = spread(run, corner, "trimmed.csv", column)
             axis.fill_between(temps, low, high, color=colour, alpha=0.3, label=f"{corner}, {count} samples")
         axis.set_ylabel("error (C)")
         axis.set_title(title, fontsize=10)
         axis.grid(True, alpha=0.3)
-    for limit in (-2.5, 2.5):
-        axes[1].axhline(limit, color="black", linewidth=0.8)
-    axes[1].set_xlabel("temperature (C)")
+    for axis in axes[1:]:
+        for limit in (-2.5, 2.5):
+            axis.axhline(limit, color="black", linewidth=0.8)
+    axes[2].set_xlabel("temperature (C)")
     axes[0].legend(fontsize=8)
     figure.suptitle("reading error at 1.62, 1.8 and 1.98 V, extracted front end, model (trim bench)", fontsize=10)
     figure.tight_layout()
