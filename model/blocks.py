@@ -212,7 +212,8 @@ alter vvref acmag = 0
 alter vvs acmag = 1
 ac lin 1 1e6 1e6
 let input_p = abs(imag(i(vsump))) / 6.283185307e6
-print input_p
+let vs_load_p = abs(imag(i(vvs))) / 6.283185307e6
+print input_p vs_load_p
 alter vvs acmag = 0
 
 * integrating capacitors, each from an output to the opposite summing node
@@ -245,7 +246,15 @@ alter vvref acmag = 0
 alter vvs acmag = 1
 ac lin 1 1e6 1e6
 let input_n = abs(imag(i(vsumn))) / 6.283185307e6
-print input_n
+let vs_load_n = abs(imag(i(vvs))) / 6.283185307e6
+print input_n vs_load_n
+
+* both input arrays off vs: what stays on vs is not charged each cycle
+alter vp2d dc = 0
+alter vp2db dc = {vdd}
+ac lin 1 1e6 1e6
+let vs_fixed = abs(imag(i(vvs))) / 6.283185307e6
+print vs_fixed
 .endc
 .end
 """
@@ -455,7 +464,9 @@ def frontend(header, netlist, supply, load=0.0):
 
 def sampled_load(arrays):
     """Mean current per volt of vs that the two input arrays draw, each charged to vs once a cycle."""
-    return 2.0 * arrays.input / CLOCK_PERIOD
+    if not arrays.at_vs > 0.0:
+        raise SimulationError("arrays: no capacitance of the input arrays as seen from vs")
+    return arrays.at_vs / CLOCK_PERIOD
 
 
 def sweep_file(supply, name="sweep"):
@@ -536,11 +547,12 @@ ARRAY_NAMES = ("input_p", "input_n", "five_p", "four_p", "five_n", "four_n", "in
 
 def arrays(folder, header, netlist, vdd):
     text = run(folder, "arrays", ARRAYS_DECK.format(header=header, netlist=netlist, vdd=vdd))
-    found = values(text, ARRAY_NAMES, "arrays")
+    found = values(text, (*ARRAY_NAMES, "vs_load_p", "vs_load_n"), "arrays")
     for name, value in found.items():
         if not 5e-15 < value < 1e-12:
             raise SimulationError(f"arrays: {name} = {value:.4g} F is not an array of 25 fF units")
-    return Arrays(*(found[name] for name in ARRAY_NAMES))
+    fixed = values(text, ("vs_fixed",), "arrays")["vs_fixed"]
+    return Arrays(*(found[name] for name in ARRAY_NAMES), found["vs_load_p"] + found["vs_load_n"] - 2.0 * fixed)
 
 
 def comparator(folder, header, netlist, vdd):

@@ -9,7 +9,8 @@ CLOCK_PERIOD = 500e-9
 
 @dataclass(frozen=True)
 class Arrays:
-    """Capacitances of the sampler, in farads, as they transfer charge to each summing node."""
+    """Capacitances of the sampler, in farads, as they transfer charge to each summing node, and the
+    input arrays' whole capacitance as vs charges them (both sides, with their bottom-plate nets)."""
     input_p: float
     input_n: float
     five_p: float
@@ -18,6 +19,7 @@ class Arrays:
     four_n: float
     integrating_p: float
     integrating_n: float
+    at_vs: float = 0.0
 
     @property
     def input(self):

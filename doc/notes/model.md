@@ -51,7 +51,24 @@ KLU gives wrong `.noise` results, so the noise decks select the sparse solver. T
 | noise (command, at each corner's own temperature and supply) | front-end sweep about the corner's temperature, arrays, comparator, OTA and front-end noise | resolution_c, the noise in µV, the OTA's gain and the integrator's leak |
 | chain (post script, at the chain's corner) | front-end sweep about the corner's temperature, departure, arrays, comparator, OTA | model_count, model_diff and the departures |
 
-The trim bench converts every point for 8192 cycles without noise. The trim itself is taken from the average of 32 noisy conversions at each trim point, seeded by the sample and the trim temperature, with 1/f noise down to one over the interval between the two trim insertions, taken as one hour. The trimmed error is then judged at every temperature and supply, so the trim-point noise appears in it. The OTA's gain and offset are taken at 25 and 70 °C and held beyond them. The departure is not simulated in the trim bench, because its transient takes 33 s a run against about 5 s for the rest of the bench. As a gain on ΔVGS and vref it is removed by the two-point trim apart from its change over temperature. It is listed in `signoff/pending`.
+The trim bench converts every point for 8192 cycles without noise. The trim itself is taken from the average of 32 noisy conversions at each trim point, seeded by the sample and the trim temperature, with 1/f noise down to one over the interval between the two trim insertions, taken as one hour. The trimmed error is then judged at every temperature and supply, so the trim-point noise appears in it. The OTA's gain and offset are taken at 25 and 70 °C and held beyond them. The trim bench's sweeps carry the estimate of the end-of-phase departure below.
+
+## End-of-phase departure
+
+With the sampler clocked, vs and vref at the end of each phase are not their DC values. A transient of the front end with the sampler and clkgen (the chain's post script, `departure`) gives that departure at the chain's corner, but it takes about a minute a run, so the trim bench cannot run it for every sample. The trim bench therefore sweeps the front end with the input arrays' charge drawn as a DC current. Each cycle the two input arrays are charged to vs, and MN2 refills vs from the v2 branch, so the sweep draws (Cvs/T)·vs from v2, where Cvs is the input arrays' whole capacitance as vs charges them (both sides, with their bottom-plate nets and switches, from the arrays deck) and T the clock period. The chain's post script prints this estimate (vs_departure_model_pct, vref_departure_model_pct) beside the transient's.
+
+The departure's source was found on scratch copies of the departure deck at tt, on the chain's run folders of the `.ci/run` of commit 368a5ff (front end extracted, sampler on its schematic). With the feedback arrays held still (b = 0), vs departed by +0.534 %, as with both arrays switching. With the input arrays fed from an ideal source at vs's DC value, it was −0.009 %. The input arrays' own charge moves vs, and the feedback arrays' charge on vref hardly does. The loop takes about 8 µs to settle to the switching, and the deck's first window, 4 to 6 µs, read vs's departure 15 % low (0.450 against 0.527 % at tt), so the deck now reads 10 to 12 µs.
+
+Three estimates from DC quantities were tried against that settled transient. None comes within a tenth of it, so the trim item stays open in `signoff/pending`.
+
+| estimate | vs, tt / ss / ff (%) | vref, tt / ss / ff (%) |
+|---|---|---|
+| transient, 10 to 12 µs | 0.527 / 0.623 / 0.429 | 0.072 / 0.056 / 0.079 |
+| switched-capacitor load on vs (2·Cin/T) and vref (18·C·0.5/T), tt only | 0.014 | −0.673 |
+| charge drawn from v2, MIM capacitance only (75 fF a side at tt) | 0.388 / 0.430 / 0.340 | 0.103 / 0.086 / 0.124 |
+| charge drawn from v2, whole capacitance seen from vs (83 fF a side at tt) | 0.431 / 0.554 / 0.323 | 0.114 / 0.110 / 0.118 |
+
+The first treats the arrays as resistors to ground. vs is held by the pair's ΔVGS, so a current drawn from vs changes only the current in R, and vref recovers within each phase, so its average load does not show at the end of the phase. The other two put the charge where it comes from. They give 0.75 to 0.89 of vs's departure, and 1.5 to 2.0 times vref's, whose end-of-phase value rises less than the loop's DC response to that current. What is left is the loop's large-signal response to the 1.8 mV dip of vs at each switching, which no DC analysis holds. In μ the third estimate gives about 0.7 of the transient's departure (0.317 against 0.455 % at tt). The trim bench uses it, and the trims remove it apart from its change over temperature.
 
 The noise bench runs 64 back-to-back conversions of 8192 cycles at the corner's own temperature (27 °C at tt) and divides their standard deviation by the reading's slope, taken from the noiseless model over ±5 °C. The departure is left out there, because it scales the reading and the slope alike.
 
@@ -78,7 +95,7 @@ The project's own row `integrator_leak` holds the leak a cycle under 5e-4, the l
 - The OTA's settling in phase 2, which the settling bench shows within 0.1 % in 168 ns at ss.
 - Charge injection of the switches. Its mismatch part is a fixed offset of the integrator each cycle, which the trim removes.
 - The comparator's noise.
-- The departure in the trim bench, as above.
+- The part of the departure that the trim bench's estimate misses, as above.
 
 ## Design failures
 
