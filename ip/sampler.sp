@@ -77,22 +77,4 @@ xcint_n6 sumn outp sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xcint_n7 sumn outp sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xcint_n8 sumn outp sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 
-* wire loads, estimated until drawn
-* bottom-plate nets carry the met3 plates' own capacitance to substrate too, about 0.5 fF a unit
-cw_top_p top_p vss 3f
-cw_top_n top_n vss 3f
-cw_input_p input_p vss 4f
-cw_input_n input_n vss 4f
-cw_five_p five_p vss 6f
-cw_five_n five_n vss 6f
-cw_four_p four_p vss 5f
-cw_four_n four_n vss 5f
-cw_sump sump vss 3f
-cw_sumn sumn vss 3f
-cw_outp outp vss 3f
-cw_outn outn vss 3f
-cw_vs vs vss 3f
-cw_vref vref vss 5f
-cw_vcm vcm vss 3f
-
 .ends sampler
