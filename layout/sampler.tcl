@@ -117,41 +117,42 @@ set levels {i 1.2 f 0.4 r -0.4 c -1.2}
 # unit pitch: capm keeps 1.34 um from other metal3, and two metal4 trunks pass between rows
 set pitchx 6.4
 set pitchy 5.3
-set middlegap 7.2
+set middlegap 10.0
 set unit 3.39
 
 # transmission gates, p half from the outer edge: name, a, b, gate, gate bar, wn, wp
 set gates {
     p {
         xreset_p    sump    outn  rsti rstib 1    2
+        xtop_p_sum  sump    top_p p2   p2b   0.42 2
+        xtop_p_cm   top_p   vcm   p1   p1b   0.42 0.42
         xin_p_vs    input_p vs    p1d  p1db  1    2
         xin_p_vss   input_p vss   p2d  p2db  1    2
         xfive_p_vss five_p  vss   fb1  fb1b  1    2
         xfive_p_ref five_p  vref  fb2  fb2b  1    2
         xfour_p_ref four_p  vref  fb1  fb1b  1    2
         xfour_p_vss four_p  vss   fb2  fb2b  1    2
-        xtop_p_sum  top_p   sump  p2   p2b   0.42 2
-        xtop_p_cm   top_p   vcm   p1   p1b   0.42 0.42
     }
     n {
         xreset_n    sumn    outp  rsti rstib 1    2
+        xtop_n_sum  sumn    top_n p2   p2b   0.42 2
+        xtop_n_cm   top_n   vcm   p1   p1b   0.42 0.42
         xin_n_vss   input_n vss   p1d  p1db  1    2
         xin_n_vs    input_n vs    p2d  p2db  1    2
         xfive_n_ref five_n  vref  fb1  fb1b  1    2
         xfive_n_vss five_n  vss   fb2  fb2b  1    2
         xfour_n_vss four_n  vss   fb1  fb1b  1    2
         xfour_n_ref four_n  vref  fb2  fb2b  1    2
-        xtop_n_sum  top_n   sumn  p2   p2b   0.42 2
-        xtop_n_cm   top_n   vcm   p1   p1b   0.42 0.42
     }
 }
 set ngates {p1 p1d p2 p2d fb1 fb2 rsti}
 set pgates {p1b p1db p2b p2db fb1b fb2b rstib}
 
-# switch and bottom-plate trunk places in the p half, from the outer dummy column's centre
+# switch, bottom-plate trunk and top-plate drop places in the p half, from the outer dummy column's centre
 set switchpitch 3.0
 set firstswitch -1.5
-set trunkx {outn 0.0 input_p 3.0 five_p 9.0 four_p 15.0}
+set trunkx {outn 0.0 input_p 9.0 five_p 15.0 four_p 21.0}
+set topdrop 3.0
 
 set cells {}
 half sampler_n1 nfet_01v8_lvt 1 0.15
@@ -185,8 +186,9 @@ proc rowy {r} { expr {$r * $::pitchy} }
 # mirror of a p-half x into the n half
 proc other {x} { expr {2.0 * $::centre - $x} }
 
-# top-plate spines, sump and sumn outside the dummy columns, top_p and top_n at the centre
-set spine [expr {[lindex $columnx 4] + $stripright + 0.5}]
+# top-plate spines, sump and sumn outside the dummy columns, top_p and top_n at the centre as far from
+# the inner column's contact strips as a neighbouring unit's top plate
+set spine [expr {[lindex $columnx 4] + $stripright + $pitchx - $stripright + $plateleft + 0.2}]
 set outer [expr {[lindex $columnx 0] + $plateleft - 0.55}]
 set spines [dict create top_p $spine top_n [other $spine] sump $outer sumn [other $outer]]
 
@@ -253,7 +255,8 @@ dict for {key xs} $bottomrows {
     dict lappend trunktops $net $y
 }
 
-# top-plate stubs, top_p and top_n down to the trunk under the row, sump and sumn up to the one above
+# top-plate stubs, top_p and top_n down to the trunk under the row, sump and sumn up to the one above.
+# every trunk spans its whole half, so that each unit sees the same two trunks along its plate's edges
 dict for {key xs} $topunits {
     lassign $key net r
     set y [rowy $r]
@@ -267,18 +270,43 @@ dict for {key xs} $topunits {
         }
     }
     set spinex [dict get $spines $net]
-    set low [expr {min($spinex - 0.2, [tcl::mathfunc::min {*}$xs] - 0.3)}]
-    set high [expr {max($spinex + 0.2, [tcl::mathfunc::max {*}$xs] + 0.3)}]
+    if {$net in {top_p sump}} {
+        set low [expr {$down ? [lindex $columnx 0] + $plateleft : $spinex - 0.2}]
+        set high [expr {$down ? $spinex + 0.2 : [lindex $columnx 4] + $stripright - 0.1}]
+    } else {
+        set low [expr {$down ? $spinex - 0.2 : [lindex $columnx 5] - $stripright + 0.1}]
+        set high [expr {$down ? [lindex $columnx 9] - $plateleft : $spinex + 0.2}]
+    }
     rect m4 $low [expr {$level - 0.15}] $high [expr {$level + 0.15}]
     dict lappend spinetops $net $level
 }
 
-# spines down past the bottom dummy row, then metal3 drops to the switch channel
+# a trunk of each kind along the dummy rows too, so that the outer rows see both trunks like the others
+foreach {net r} {sump 0 sumn 0 top_p 6 top_n 6} {
+    set spinex [dict get $spines $net]
+    set down [expr {$net in {top_p top_n}}]
+    set level [expr {$down ? [rowy $r] - 2.3 : [rowy $r] + 2.3}]
+    if {$net in {top_p sump}} {
+        set low [expr {$down ? [lindex $columnx 0] + $plateleft : $spinex - 0.2}]
+        set high [expr {$down ? $spinex + 0.2 : [lindex $columnx 4] + $stripright - 0.1}]
+    } else {
+        set low [expr {$down ? $spinex - 0.2 : [lindex $columnx 5] - $stripright + 0.1}]
+        set high [expr {$down ? [lindex $columnx 9] - $plateleft : $spinex + 0.2}]
+    }
+    rect m4 $low [expr {$level - 0.15}] $high [expr {$level + 0.15}]
+    dict lappend spinetops $net $level
+}
+
+# spines down past the bottom dummy row, top_p and top_n along a metal4 bus to their switches, then
+# metal3 drops to the switch channel
 set busy [expr {[rowy 0] - 3.8}]
+set drops [dict create sump $outer sumn [other $outer] top_p $topdrop top_n [other $topdrop]]
 dict for {net x} $spines {
     set high [tcl::mathfunc::max {*}[dict get $spinetops $net]]
     rect m4 [expr {$x - 0.2}] [expr {$busy - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.15}]
-    via3 $x $busy
+    set drop [dict get $drops $net]
+    rect m4 [expr {min($x, $drop) - 0.2}] [expr {$busy - 0.2}] [expr {max($x, $drop) + 0.2}] [expr {$busy + 0.2}]
+    via3 $drop $busy
 }
 
 # switch area: n+ tie, p gate tracks, pmos row, channel, nmos row, n gate tracks
@@ -323,7 +351,7 @@ foreach item $switches {
     dict lappend channel $right [expr {$x + 0.27}]
 }
 dict for {net x} $trunks { dict lappend channel $net $x }
-dict for {net x} $spines { dict lappend channel $net $x }
+dict for {net x} $drops { dict lappend channel $net $x }
 dict lappend channel vss [expr {$ringleft + 0.3}] [expr {$ringright - 0.3}]
 set spans {}
 dict for {net xs} $channel {
@@ -396,7 +424,7 @@ dict for {net x} $trunks {
     rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
     via1 $x $y
 }
-dict for {net x} $spines {
+dict for {net x} $drops {
     set y [dict get $tracky $net]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$busy + 0.3}]
     via2 $x $y
