@@ -112,12 +112,12 @@ set bottoms {
 set tops {p {top_p sump} n {top_n sumn}}
 
 # bottom-plate track in each row, relative to the row's centre
-set levels {i 1.2 f 0.4 r -0.4 c -1.2}
+set levels {i 0.9 f 0.3 r -0.3 c -0.9}
 
 # unit pitch: capm keeps 1.34 um from other metal3, and two metal4 trunks pass between rows
 set pitchx 6.4
 set pitchy 5.3
-set middlegap 10.0
+set middlegap 12.0
 set unit 3.39
 
 # transmission gates, p half from the outer edge: name, a, b, gate, gate bar, wn, wp
@@ -164,7 +164,6 @@ half sampler_p042 pfet_01v8_lvt 0.42 0.35
 load sampler_unit -silent
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $unit l $unit]]
 lassign [extent m4] plateleft - stripright -
-lassign [extent mimcap] - capbottom capright captop
 load sampler_dummy -silent
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $unit l $unit]]
 rect m4 0.5 -0.5 2.3 0.5
@@ -186,9 +185,10 @@ proc rowy {r} { expr {$r * $::pitchy} }
 # mirror of a p-half x into the n half
 proc other {x} { expr {2.0 * $::centre - $x} }
 
-# top-plate spines, sump and sumn outside the dummy columns, top_p and top_n at the centre as far from
-# the inner column's contact strips as a neighbouring unit's top plate
-set spine [expr {[lindex $columnx 4] + $stripright + $pitchx - $stripright + $plateleft + 0.2}]
+# top-plate spines, sump and sumn outside the dummy columns, top_p and top_n at the centre. A spine
+# keeps 2.5 um from the inner column's contact strips, because at a neighbouring top plate's 1.57 um it
+# loaded those units more than their neighbours load the others
+set spine [expr {[lindex $columnx 4] + $stripright + 2.7}]
 set outer [expr {[lindex $columnx 0] + $plateleft - 0.55}]
 set spines [dict create top_p $spine top_n [other $spine] sump $outer sumn [other $outer]]
 
