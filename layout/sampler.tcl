@@ -97,7 +97,7 @@ proc half {name model w l} {
 set ports {vdda vss vs vref vcm sump sumn outp outn p1 p1b p1d p1db p2 p2b p2d p2db fb1 fb1b fb2 fb2b rsti rstib}
 
 # matrix of one p half, rows from the bottom, columns from the outer edge toward the centre
-# input (i), five (f), four (r) and integrating (c) units; the n half is its mirror image
+# input (i), five (f), four (r) and integrating (c) units, the n half mirrored
 set plan {
     {r c f i}
     {f c c c}
@@ -114,7 +114,7 @@ set tops {p {top_p sump} n {top_n sumn}}
 # bottom-plate track in each row, relative to the row's centre
 set levels {i 0.9 f 0.3 r -0.3 c -0.9}
 
-# unit pitch: capm keeps 1.34 um from other metal3, and two metal4 trunks pass between rows
+# unit pitch, set by capm's 1.34 um from other metal3 and by two metal4 trunks between rows
 set pitchx 6.4
 set pitchy 5.3
 set middlegap 12.0
@@ -148,7 +148,7 @@ set gates {
 set ngates {p1 p1d p2 p2d fb1 fb2 rsti}
 set pgates {p1b p1db p2b p2db fb1b fb2b rstib}
 
-# switch, bottom-plate trunk and top-plate drop places in the p half, from the outer dummy column's centre
+# switch, bottom-plate trunk and top-plate drop places in the p half, from the outer dummy column
 set switchpitch 3.0
 set firstswitch -1.5
 set trunkx {outn 0.0 input_p 9.0 five_p 15.0 four_p 21.0}
@@ -170,7 +170,7 @@ rect m4 0.5 -0.5 2.3 0.5
 
 load sampler -silent
 
-# columns of the whole matrix, dummies at 0 and 9; the n half (5 to 9) is mirrored
+# matrix columns, dummies at 0 and 9 and the n half (5 to 9) mirrored
 set columnx {}
 for {set c 0} {$c < 10} {incr c} {
     if {$c < 5} {
@@ -185,9 +185,9 @@ proc rowy {r} { expr {$r * $::pitchy} }
 # mirror of a p-half x into the n half
 proc other {x} { expr {2.0 * $::centre - $x} }
 
-# top-plate spines, sump and sumn outside the dummy columns, top_p and top_n at the centre. A spine
-# keeps 2.5 um from the inner column's contact strips, because at a neighbouring top plate's 1.57 um it
-# loaded those units more than their neighbours load the others
+# top-plate spines, sump and sumn outside the dummy columns, top_p and top_n at the centre.
+# the centre spines keep 2.5 um from the inner column's contact strips, because at a neighbouring top
+# plate's 1.57 um they loaded those units more than a neighbour loads the others
 set spine [expr {[lindex $columnx 4] + $stripright + 2.7}]
 set outer [expr {[lindex $columnx 0] + $plateleft - 0.55}]
 set spines [dict create top_p $spine top_n [other $spine] sump $outer sumn [other $outer]]
@@ -256,7 +256,7 @@ dict for {key xs} $bottomrows {
 }
 
 # top-plate stubs, top_p and top_n down to the trunk under the row, sump and sumn up to the one above.
-# every trunk spans its whole half, so that each unit sees the same two trunks along its plate's edges
+# every trunk spans its whole half, so that each unit has the same two trunks along its edges
 dict for {key xs} $topunits {
     lassign $key net r
     set y [rowy $r]
@@ -432,7 +432,7 @@ dict for {net x} $drops {
 via1 [expr {$ringleft + 0.3}] [dict get $tracky vss]
 via1 [expr {$ringright - 0.3}] [dict get $tracky vss]
 
-# n+ tie for the well: metal1 only at its ends, since the trunks cross it
+# n+ tie for the well, with metal1 only at its ends because the trunks cross it
 set tieleft [expr {$ringleft + 1.2}]
 set tieright [expr {$ringright - 1.2}]
 rect nsd $tieleft $tiebottom $tieright $tietop
@@ -446,7 +446,7 @@ rect nwell [expr {$tieleft - 0.3}] $wellbottom [expr {$tieright + 0.3}] [expr {$
 
 ring $ringleft $ringbottom $ringright $ringtop psd psc
 
-# light shield over the switches alone, tied to the ring's bottom side; the matrix's metal4 carries the
+# light shield over the switches alone, tied to the ring's bottom side. the matrix's metal4 carries the
 # top plates, so no shield can lie over it
 rect m4 $ringleft $ringbottom $ringright [expr {$busy - 0.9}]
 for {set x [expr {$ringleft + 3.0}]} {$x < $ringright - 2.0} {set x [expr {$x + 12.0}]} {

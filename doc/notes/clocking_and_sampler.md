@@ -35,7 +35,7 @@ The final drivers are sized for about 20 switch gates on p1 and p2 (2/4 µm) and
 
 The sampler contains the input arrays (3C a side), the feedback arrays (5C and 4C a side) and the integrating capacitors (Cint = 8C a side), with the switch positions of the channel interface. Every unit is its own sky130_fd_pr__cap_mim_m3_1 instance with its top plate (c0) on the summing-node side. Each side's arrays share one top-plate net, which is switched to vcm on p1 and to the summing node on p2. A reset switch on rsti lies across each Cint.
 
-The kit's model card gives C = Ca·(w + dw)·(l + dw) with no perimeter term. At the nominal corner Ca = 2.0 fF/µm² and dw = 0.15 µm, so w = l = 3.39 µm gives 25.06 fF. The high and low capacitor corners give 29.5 fF and 21.1 fF. The card carries no bottom-plate parasitic, so the bottom-plate wire loads include about 0.5 fF a unit for the met3 plate.
+The kit's model card gives C = Ca·(w + dw)·(l + dw) with no perimeter term. At the nominal corner Ca = 2.0 fF/µm² and dw = 0.15 µm, so w = l = 3.39 µm gives 25.06 fF. The high and low capacitor corners give 29.5 fF and 21.1 fF. The card carries no bottom-plate parasitic. The schematic's estimated wire loads allowed about 0.5 fF a unit for the met3 plate, and since the sampler was drawn its extraction gives the plates' own capacitance (see the layout notes of the sampler).
 
 Every switch is a transmission gate of nfet_01v8_lvt (L = 0.15 µm) and pfet_01v8_lvt (L = 0.35 µm, the device's minimum length). Regular devices would be nearly off at mid-rail at ss.
 
