@@ -57,7 +57,7 @@ Every port is labelled on metal in the top cell, with the schematic's port names
 
 ## Results
 
-The figures come from the extracted layout at commit d111647 unless marked as schematic. DRC, LVS, area and wiring are from `signoff run signoff/guardtherm_adc.toml --only drc,lvs` and `--only pex`, where int_ota's items fail because its layout was not yet drawn.
+The figures come from the extracted layout at commit d111647 unless marked as schematic, and a rerun at commit 233be60, whose script differs only in its comments, gave the same. DRC, LVS, area and wiring are from `signoff run signoff/guardtherm_adc.toml --only drc,lvs` and `--only pex`, where int_ota's items fail because its layout was not yet drawn.
 
 | figure | value |
 |---|---|
@@ -77,7 +77,7 @@ The array capacitances were taken with the AC deck of model/blocks.py (`arrays()
 | input/(5C − 4C) | 3.0098 | 3.0098 | 3.0000 |
 | Cint/input | 2.6815 | 2.6816 | 2.6669 |
 
-The extracted arrays read about 8 % high. Of the 2.1 fF a unit that the extraction adds between the top-plate nets and an array's bottom plate, 1.30 fF is found on a lone unit from the generator as well. Magic keeps the MIM layer on a plane of its own and so counts the metal3 plate against the metal4 over the top plate (see the layout notes of fe_core). That part is the same for every unit and leaves the ratios alone. The rest comes from the trunks and spines near the units' contact strips. input/(5C − 4C) is 0.33 % above 3 because the two input units in the inner column are still loaded by the top_p and top_n spines more than the other units are by their neighbours. In an uncommitted variant of the script with the spines 4 µm from the inner column, the ratio was 3.0027 at 174 µm² more area.
+The extracted arrays read about 8 % high. Of the 2.1 fF a unit that the extraction adds between the top-plate nets and an array's bottom plate, 1.30 fF is found on a lone unit from the generator as well. Magic keeps the MIM layer on a plane of its own and so counts the metal3 plate against the metal4 over the top plate (see the layout notes of fe_core). That part is the same for every unit and leaves the ratios alone. The rest comes from the trunks and spines near the units' contact strips. input/(5C − 4C) is 0.33 % above 3 because the two input units in the inner column are still loaded by the top_p and top_n spines more than the other units are by their neighbours. In an uncommitted variant of the script with the spines 4 µm from the inner column, the ratio was 3.0027, for 3 µm more width (about 175 µm²).
 
 The switches bench at tt (`signoff sim signoff/guardtherm.toml switches --corner tt`, with clkgen on its schematic) gave the same settling on the extracted sampler as on the schematic without wire loads (`--schematic`): settle_pct 0.00026 and settle_top_pct 0.0000040 in both. The nominal injection rose from 0.020 to 0.090 mV a cycle at the integrator output (inject_out_mv), or from 0.026 to 0.120 mV referred to vs, against the mismatch spread of σ 0.21 mV at the output given in the notes on the clock generator and sampler. inject_cm_mv moved from −0.071 to −0.076 mV. These runs were made with the layout of commit d111647 and the models configuration listing the extracted sampler.
 
@@ -91,5 +91,5 @@ tests/faults/sampler_unit_slip.patch draws one p-side 5C unit (third active row,
 
 - The first build stopped at the first device with "wrong # args: should be "switch name model w l"". The script's procedure for a switch half was named switch, which replaced Tcl's own switch command that the kit's generators call. It was renamed.
 - Magic moved the labels of vs, vref and vcm to via1, and that of vdda to the contact layer, because they sat on a via. They now sit at the very end of the track and at the edge of the n+ strip.
-- The first extraction gave input/(5C − 4C) of 3.112 on the p side and 3.082 on the n side. vs coupled 1.5 fF into the p side's top-plate nets along the long sump and top_p tracks of the switch channel, whose packing also differed between the halves. The top-plate switches now sit beside their drops with short tracks, and top_p and top_n reach them on the metal4 bus, which gave 3.071 on both sides.
-- At 3.071, the top_p and top_n spines stood 0.3 µm from the inner column's contact strips, and the trunks spanned only the units they served. The trunks now span each half, trunks also run along the dummy rows, and the spines stand 2.5 µm from the inner column, which gave 3.010. At 1.57 µm, a neighbouring top plate's distance, it was 3.020.
+- The first extraction gave input/(5C − 4C) of 3.112 on the p side and 3.082 on the n side. vs coupled 1.5 fF into the p side's top-plate nets and 0.7 fF into the n side's, along the long sump and top_p tracks of the switch channel, whose packing differed between the halves. The trunks also spanned only the units they served, so units at the ends of a row missed them. The top-plate switches now sit beside their drops with short tracks, top_p and top_n reach them on the metal4 bus, and every trunk spans its half, which gave 3.071 on both sides.
+- At 3.071 the top_p and top_n spines stood 0.3 µm from the inner column's contact strips, and the inner column holds two of the three input units. Moving the spines to 1.2 µm gave 3.026. Trunks along the dummy rows and a spine distance of 1.57 µm (a neighbouring top plate's) gave 3.020, and 2.5 µm gave 3.010. Moving the bottom-plate tracks closer to the row centres made no difference (3.0198 against 3.0201).
