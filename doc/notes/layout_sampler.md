@@ -81,6 +81,8 @@ The extracted arrays read about 8 % high. Of the 2.1 fF a unit that the extracti
 
 The switches bench at tt (`signoff sim signoff/guardtherm.toml switches --corner tt`, with clkgen on its schematic) gave the same settling on the extracted sampler as on the schematic without wire loads (`--schematic`): settle_pct 0.00026 and settle_top_pct 0.0000040 in both. The nominal injection rose from 0.020 to 0.090 mV a cycle at the integrator output (inject_out_mv), or from 0.026 to 0.120 mV referred to vs, against the mismatch spread of σ 0.21 mV at the output given in the notes on the clock generator and sampler. inject_cm_mv moved from −0.071 to −0.076 mV. These runs were made with the layout of commit d111647 and the models configuration listing the extracted sampler.
 
+The density bench at tt (`signoff sim signoff/guardtherm.toml density --corner tt` at commit bd1fe58, the sampler and the front end extracted, int_ota, the comparator and clkgen on their schematics) gave mu from 0.33337 (−20 °C, 1.62 V) to 0.56983 (80 °C, 1.62 V), against 0.33294 to 0.56943 with every block on its schematic (`--schematic`). The bench takes mu from the sampled vs and vref, so the arrays' ratio does not enter it, and the difference also holds the front end's extraction.
+
 Most of the wiring capacitance sits on vss (273 fF, largely the dummies and the switch area's shield) and vdda (103 fF). The top-plate nets carry 67 fF (top_p, top_n) and 60 fF (sump, sumn) each, and the bottom-plate nets 25 to 49 fF.
 
 ## Planted fault
