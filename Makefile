@@ -4,7 +4,8 @@ BENCH ?= chain
 CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim gates layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp flow plots
+.PHONY: all cosim gates layout layout-png test unit sim master-curve clean crossings startup-mismatch ramp flow plots \
+	logic-window
 
 all: cosim gates layout
 
@@ -26,6 +27,19 @@ build/logic/tsense_ctrl.json: rtl/tsense_ctrl.sv logic/synth.tcl $(LIBERTY)
 
 build/logic/tsense_ctrl_gates.spice: build/logic/tsense_ctrl.json logic/netlist.py $(CELL_SPICE)
 	python3 logic/netlist.py $< $(CELL_SPICE) tsense_ctrl_gates $@
+
+# the chain post's short logic window against the whole window from pd release to done, both on the
+# waveforms that one chain run saved; decks and logs in build/logic_window
+CHAIN_OUT ?= build/chain_tt
+CHAIN_RUN := $(CHAIN_OUT)/spec/chain/tt
+
+logic-window: gates
+	test -s $(CHAIN_RUN)/logic_waves.txt || { echo "logic-window: no saved waveforms; run signoff sim signoff/guardtherm.toml chain --corner tt --out $(CHAIN_OUT)"; exit 1; }
+	test -f $(CHAIN_OUT)/spice/.spiceinit || { echo "logic-window: no start-up file in $(CHAIN_OUT)/spice"; exit 1; }
+	rm -rf build/logic_window
+	mkdir -p build/logic_window
+	set -o pipefail; SPICE_USERINIT_DIR=$(abspath $(CHAIN_OUT)/spice) python3 -m logic.power window $(CHAIN_RUN) \
+		build/logic_window 2>&1 | tee build/logic_window/summary.txt
 
 DRAWN := fe_pair fe_core fe_amp sampler int_ota
 

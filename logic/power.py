@@ -1,15 +1,19 @@
+import json
 import math
 import os
 import re
 import subprocess
+import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model.blocks import post_header
 
 ROOT = Path(__file__).resolve().parent.parent
 GATES = ROOT / "build" / "logic" / "tsense_ctrl_gates.spice"
+DESIGN = ROOT / "build" / "logic" / "tsense_ctrl.json"
 SUBCKT = "tsense_ctrl_gates"
 LIMITS = ROOT / "signoff" / "guardtherm.limits.toml"
 
@@ -29,6 +33,20 @@ SOURCE_OHMS = 1e3
 LOAD_FARADS = 5e-15
 LEAD_SECONDS = 1e-6
 DONE_SECONDS = 20e-9
+
+# short window: the settle is averaged over whole cycles of its counter's low bits, and the second run
+# takes over from the first run's registers two settle cycles before the counting
+SETTLE_START = 8
+SETTLE_WINDOW = 16
+TAKEOVER = 2
+SETTLE_CYCLES = 128
+COUNTER = "cycles"
+
+# slave latch of each flip-flop cell, the node that follows Q and the one that follows its complement
+SLAVES = {"sky130_fd_sc_hd__dfrtp_1": ("a_1108_47#", "a_1283_21#"),
+          "sky130_fd_sc_hd__dfstp_1": ("a_1032_413#", "a_1182_261#")}
+SEQUENTIAL = re.compile(r"__(?:df|dl|edf|sdf|sdl)")
+LEVEL_MARGIN = 0.1
 
 # against 1 mV and a 1 ns step, 20 mV and 50 ns moved the logic's current by 0.25 % over nine clock
 # cycles and took a third of the time points
@@ -180,8 +198,98 @@ def subcircuit_pins(path):
     raise Failure(f"{path}: no subcircuit {SUBCKT}")
 
 
-def deck(header, times, waves, start, stop, window, check_done):
-    """The gate netlist driven by the deck's waveforms from start, with its vccd current over the window."""
+def flip_flops(path):
+    """Instance, cell and Q net of every sequential cell in the gate netlist."""
+    try:
+        text = Path(path).read_text().replace("\n+", " ")
+    except OSError as error:
+        raise Failure(f"{path}: {error.strerror}; run make gates") from None
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 3 or not fields[0].lower().startswith("x") or not SEQUENTIAL.search(fields[-1]):
+            continue
+        if fields[-1] not in SLAVES:
+            raise Failure(f"{path}: {fields[0]} is a {fields[-1]}, whose latch nodes are not known here")
+        found.append((fields[0], fields[-1], fields[-2]))
+    if not found:
+        raise Failure(f"{path}: no flip-flops")
+    return found
+
+
+def counter_nets(path):
+    """Nets of the settle counter's bits, least significant first, as logic/netlist.py names them."""
+    try:
+        design = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise Failure(f"{path}: {error.strerror}; run make gates") from None
+    except json.JSONDecodeError as error:
+        raise Failure(f"{path}: {error}") from None
+    modules = [module for module in design.get("modules", {}).values() if "top" in module.get("attributes", {})]
+    if len(modules) != 1:
+        raise Failure(f"{path}: {len(modules)} top modules, expected 1")
+    entry = modules[0].get("netnames", {}).get(COUNTER)
+    if not entry:
+        raise Failure(f"{path}: no net {COUNTER}")
+    if not all(isinstance(bit, int) for bit in entry["bits"]):
+        raise Failure(f"{path}: {COUNTER} has constant bits")
+    return [f"n{bit}" for bit in entry["bits"]]
+
+
+def node(net, pins):
+    return net if net in pins else f"xlogic.{net}"
+
+
+def crossings(times, values, level):
+    """Rising and falling crossings of level, interpolated between samples."""
+    rising, falling = [], []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level) == (after < level):
+            continue
+        moment = times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
+        (rising if after >= level else falling).append(moment)
+    return rising, falling
+
+
+def quiet_points(times, clock, level, after):
+    """Middle of the low phase ahead of each rising clock edge after a moment, so entry k follows k edges."""
+    rising, falling = crossings(times, clock, level)
+    points = []
+    for earlier, edge in zip([-math.inf] + rising, rising):
+        if edge <= after:
+            continue
+        falls = [moment for moment in falling if earlier < moment < edge]
+        if not falls:
+            raise Failure(f"the clock rose at {edge:g} s without falling since {earlier:g} s")
+        points.append((falls[-1] + edge) / 2)
+    return points
+
+
+def charge(name, first, last):
+    """Charge drawn from vccd over a window, and the mean vccd there."""
+    # meas avg leaves out the part steps at both ends of its window, up to 1 % over a few cycles at the
+    # 50 ns maximum step, where integ interpolates them
+    return [f"meas tran {name}_charge integ i(vccd) from={first:.9e} to={last:.9e}",
+            f"meas tran {name}_vccd avg v(vccd) from={first:.9e} to={last:.9e}"]
+
+
+def done_measures(end):
+    """Rise of done, and the result register 10 ns before the end."""
+    lines = ["let half = v(vccd)[0] / 2",
+             "meas tran logic_done when v(done)=half rise=1",
+             "let logic_count = 0"]
+    for bit in range(COUNT_BITS):
+        lines += [f"meas tran count_level find v(count{bit}) at={end - DONE_SECONDS / 2:.9e}",
+                  f"let logic_count = logic_count + {2 ** bit} * (count_level gt half)"]
+    return lines + ["print logic_count"]
+
+
+DONE_SAVES = ("v(done)", *(f"v(count{bit})" for bit in range(COUNT_BITS)))
+
+
+def deck(header, times, waves, start, stop, measures, saves=(), initial=None):
+    """The gate netlist driven by the deck's waveforms from start, measures in time counted from there."""
     pins = subcircuit_pins(GATES)
     expected = {"vccd", "vss", *INPUTS.values(), *OUTPUTS}
     if set(pins) != expected or len(pins) != len(expected):
@@ -201,38 +309,32 @@ def deck(header, times, waves, start, stop, window, check_done):
 
     lines += ["", "* logic", f"xlogic {' '.join('0' if pin == 'vss' else pin for pin in pins)} {SUBCKT}"]
     lines += [f"c{pin} {pin} 0 {LOAD_FARADS:g}" for pin in OUTPUTS]
+    if initial:
+        lines += ["", "* slave latches as the first run left them"]
+        lines += [f".ic v({name})={volts:.4f}" for name, volts in initial.items()]
 
-    first, last = (moment - start for moment in window)
-    end = stop - start
     lines += ["", ".control",
-              "save i(vccd) v(vccd) v(done) " + " ".join(f"v(count{bit})" for bit in range(COUNT_BITS)),
-              f"tran {STEP_SECONDS:g} {end:.9e} 0 {MAX_STEP_SECONDS:g}",
-              f"meas tran logic_iccd avg i(vccd) from={first:.9e} to={last:.9e}",
-              f"meas tran logic_vccd avg v(vccd) from={first:.9e} to={last:.9e}"]
-    if check_done:
-        lines += ["let half = v(vccd)[0] / 2",
-                  "meas tran logic_done when v(done)=half rise=1",
-                  "let logic_count = 0"]
-        for bit in range(COUNT_BITS):
-            lines += [f"meas tran count_level find v(count{bit}) at={end - DONE_SECONDS / 2:.9e}",
-                      f"let logic_count = logic_count + {2 ** bit} * (count_level gt half)"]
-        lines.append("print logic_count")
-    lines += ["rusage traniter tranpoints", ".endc", ".end", ""]
+              "save " + " ".join(("i(vccd)", "v(vccd)", *saves)),
+              f"tran {STEP_SECONDS:g} {stop - start:.9e} 0 {MAX_STEP_SECONDS:g}",
+              *measures,
+              "rusage traniter tranpoints", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, text, names):
-    (folder / DECK).write_text(text)
+def simulate(folder, text, names, stem="logic"):
+    folder = Path(folder)
+    deck_path, log_path = folder / f"{stem}.sp", folder / f"{stem}.log"
+    deck_path.write_text(text)
     began = time.monotonic()
-    with open(folder / LOG, "w") as log:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - began
     if result.returncode != 0:
-        raise Failure(f"ngspice exited with {result.returncode}; see {folder / LOG}")
-    errors = [line.strip() for line in open(folder / LOG) if "error" in line.lower()]
+        raise Failure(f"ngspice exited with {result.returncode}; see {log_path}")
+    errors = [line.strip() for line in open(log_path) if "error" in line.lower()]
     if errors:
-        raise Failure(f"ngspice reported {errors[0]!r}; see {folder / LOG}")
-    return read_values(folder / LOG, names), seconds
+        raise Failure(f"ngspice reported {errors[0]!r}; see {log_path}")
+    return read_values(log_path, names), seconds
 
 
 def environment():
@@ -240,8 +342,12 @@ def environment():
     if not name:
         raise Failure("SIGNOFF_DIR not set; the post script runs under signoff")
     folder = Path(name).resolve()
+    return folder, header_of(folder, os.environ.get("SIGNOFF_HEADER") or folder / "header.spice")
+
+
+def header_of(folder, header):
     try:
-        return folder, post_header(folder, os.environ.get("SIGNOFF_HEADER") or folder / "header.spice")
+        return post_header(folder, header)
     except SystemExit as error:
         raise Failure(str(error)) from None
 
@@ -259,28 +365,117 @@ def row_corners(figure, limits=LIMITS):
     return {corner for row in rows for corner in row.get("corners", every)}
 
 
-def chain():
-    """Logic power from pd release to done, beside the deck's analog power."""
-    # the whole window takes the gate netlist about 20 minutes, so it runs only where a row needs it
-    if os.environ.get("SIGNOFF_CORNER") not in row_corners("chain.active_uw"):
-        return {}
-    folder, header = environment()
-    window = read_values(folder / WINDOW, ("t_pd", "t_done", "analog_uw"))
-    times, waves = read_waves(folder / WAVES, (*INPUTS, SUPPLY))
-    start = window["t_pd"] - LEAD_SECONDS
-    stop = window["t_done"] + DONE_SECONDS
-    if not times[0] <= start < stop <= times[-1]:
-        raise Failure(f"{folder / WAVES}: {times[0]:g} to {times[-1]:g} s does not hold {start:g} to {stop:g} s")
+def chain_inputs(source):
+    window = read_values(Path(source) / WINDOW, ("t_pd", "t_done", "analog_uw"))
+    times, waves = read_waves(Path(source) / WAVES, (*INPUTS, SUPPLY))
+    return window, times, waves
 
-    text = deck(header, times, waves, start, stop, (window["t_pd"], window["t_done"]), check_done=True)
-    values, seconds = simulate(folder, text, ("logic_iccd", "logic_vccd", "logic_done", "logic_count"))
+
+def covered(source, times, start, stop):
+    if not times[0] <= start < stop <= times[-1]:
+        raise Failure(f"{Path(source) / WAVES}: {times[0]:g} to {times[-1]:g} s does not hold {start:g} to {stop:g} s")
+
+
+def done_offset(values, start, window):
     late = values["logic_done"] + start - window["t_done"]
     if abs(late) > DONE_SECONDS / 2:
         raise Failure(f"the gate netlist's done rose {late * 1e9:.1f} ns from the deck's")
+    return late
 
-    logic_uw = -values["logic_iccd"] * values["logic_vccd"] * 1e6
+
+def chain_full(source, folder, header):
+    """Logic power over one simulation from pd release to done."""
+    window, times, waves = chain_inputs(source)
+    start = window["t_pd"] - LEAD_SECONDS
+    stop = window["t_done"] + DONE_SECONDS
+    covered(source, times, start, stop)
+
+    measures = charge("logic", window["t_pd"] - start, window["t_done"] - start) + done_measures(stop - start)
+    text = deck(header, times, waves, start, stop, measures, DONE_SAVES)
+    values, seconds = simulate(folder, text, ("logic_charge", "logic_vccd", "logic_done", "logic_count"))
+    late = done_offset(values, start, window)
+
+    logic_uw = -values["logic_charge"] * values["logic_vccd"] / (window["t_done"] - window["t_pd"]) * 1e6
     return {"logic_uw": logic_uw, "active_uw": window["analog_uw"] + logic_uw,
             "logic_count": values["logic_count"], "logic_done_ns": late * 1e9, "logic_minutes": seconds / 60}
+
+
+def chain_short(source, folder, header):
+    """Logic power from a settle window and a second run that carries the registers over to done."""
+    window, times, waves = chain_inputs(source)
+    supply = pwl(times, waves[SUPPLY])
+    half = value_at(supply, window["t_pd"]) / 2
+    quiet = quiet_points(times, waves["v(clkg)"], half, window["t_pd"])
+    pins = subcircuit_pins(GATES)
+    flops = flip_flops(GATES)
+    owner = {net: instance for instance, _, net in flops}
+    counter = counter_nets(DESIGN)
+    if not all(net in owner for net in counter):
+        raise Failure(f"{GATES}: the {COUNTER} nets {' '.join(counter)} are not all flip-flop outputs")
+    settle_end = SETTLE_START + SETTLE_WINDOW
+    if len(quiet) <= settle_end:
+        raise Failure(f"{Path(source) / WAVES}: {len(quiet)} clock cycles after pd release")
+
+    # pd release through the settle window
+    start = window["t_pd"] - LEAD_SECONDS
+    first, last = quiet[SETTLE_START], quiet[settle_end]
+    stop = last + DONE_SECONDS
+    covered(source, times, start, stop)
+    measures = charge("startup", window["t_pd"] - start, first - start) + charge("settle", first - start, last - start)
+    measures += [f"meas tran q_{instance} find v({node(net, pins)}) at={last - start:.9e}" for instance, _, net in flops]
+    saves = [f"v({node(net, pins)})" for _, _, net in flops]
+    names = ("startup_charge", "startup_vccd", "settle_charge", "settle_vccd",
+             *(f"q_{instance}" for instance, _, _ in flops))
+    settle, settle_seconds = simulate(folder, deck(header, times, waves, start, stop, measures, saves), names,
+                                      "logic_settle")
+
+    # registers at the end of the window, with the counter moved on to two cycles before the counting
+    levels = {}
+    for instance, _, net in flops:
+        volts = settle[f"q_{instance}"]
+        if LEVEL_MARGIN * 2 * half < volts < (1 - LEVEL_MARGIN) * 2 * half:
+            raise Failure(f"{instance} ({net}) stood at {volts:.3f} V at the end of the settle window")
+        levels[instance] = volts > half
+    counted = sum(1 << bit for bit, net in enumerate(counter) if levels[owner[net]])
+    takeover = settle_end + SETTLE_CYCLES - TAKEOVER - counted
+    if not settle_end < takeover < len(quiet):
+        raise Failure(f"the settle counter read {counted} after {settle_end} clock edges")
+    for bit, net in enumerate(counter):
+        levels[owner[net]] = bool((SETTLE_CYCLES - TAKEOVER) >> bit & 1)
+
+    # takeover through done
+    resume = quiet[takeover]
+    stop = window["t_done"] + DONE_SECONDS
+    covered(source, times, resume, stop)
+    rail = value_at(supply, resume)
+    initial = {}
+    for instance, cell, _ in flops:
+        follower, complement = SLAVES[cell]
+        initial[f"xlogic.{instance}.{follower}"] = rail if levels[instance] else 0.0
+        initial[f"xlogic.{instance}.{complement}"] = 0.0 if levels[instance] else rail
+    measures = charge("counting", 0, window["t_done"] - resume) + done_measures(stop - resume)
+    counting, counting_seconds = simulate(
+        folder, deck(header, times, waves, resume, stop, measures, DONE_SAVES, initial),
+        ("counting_charge", "counting_vccd", "logic_done", "logic_count"), "logic_counting")
+    late = done_offset(counting, resume, window)
+
+    # settle window stretched over the cycles skipped
+    joules = -(settle["startup_charge"] * settle["startup_vccd"]
+               + settle["settle_charge"] * settle["settle_vccd"] * (resume - first) / (last - first)
+               + counting["counting_charge"] * counting["counting_vccd"])
+    logic_uw = joules / (window["t_done"] - window["t_pd"]) * 1e6
+    return {"logic_uw": logic_uw, "active_uw": window["analog_uw"] + logic_uw,
+            "logic_count": counting["logic_count"], "logic_done_ns": late * 1e9,
+            "logic_minutes": (settle_seconds + counting_seconds) / 60}
+
+
+def chain():
+    """Logic power from pd release to done, beside the deck's analog power."""
+    # the logic runs only where a row needs it, since even the short window takes minutes
+    if os.environ.get("SIGNOFF_CORNER") not in row_corners("chain.active_uw"):
+        return {}
+    folder, header = environment()
+    return chain_short(folder, folder, header)
 
 
 def idle():
@@ -293,11 +488,33 @@ def idle():
     if not times[0] <= start < window["pd_from"] < stop <= times[-1]:
         raise Failure(f"{folder / WAVES}: {times[0]:g} to {times[-1]:g} s does not hold {start:g} to {stop:g} s")
 
-    text = deck(header, times, waves, start, stop, (window["pd_from"], window["pd_to"]), check_done=False)
-    values, seconds = simulate(folder, text, ("logic_iccd",))
-    logic_pd_na = -values["logic_iccd"] * 1e9
+    measures = charge("logic", window["pd_from"] - start, window["pd_to"] - start)
+    values, seconds = simulate(folder, deck(header, times, waves, start, stop, measures), ("logic_charge",))
+    logic_pd_na = -values["logic_charge"] / (window["pd_to"] - window["pd_from"]) * 1e9
     return {"logic_pd_na": logic_pd_na, "pd_na": window["analog_pd_na"] + logic_pd_na,
             "logic_minutes": seconds / 60}
+
+
+def compare(source, out):
+    """Full and short window on one chain run's saved waveforms, side by side."""
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise Failure("SPICE_USERINIT_DIR not set; ngspice needs the sign-off start-up file")
+    source, out = Path(source).resolve(), Path(out).resolve()
+    header = header_of(source, source / "header.spice")
+    folders = {name: out / name for name in ("full", "short")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {"full": pool.submit(chain_full, source, folders["full"], header),
+                "short": pool.submit(chain_short, source, folders["short"], header)}
+        figures = {name: job.result() for name, job in jobs.items()}
+
+    lines = [f"{'figure':<16}{'full':>12}{'short':>12}{'short/full - 1':>18}"]
+    for name in figures["full"]:
+        full, short = figures["full"][name], figures["short"][name]
+        change = f"{(short / full - 1) * 100:+.3f} %" if name.endswith("_uw") else ""
+        lines.append(f"{name:<16}{full:>12.6g}{short:>12.6g}{change:>18}")
+    return "\n".join(lines)
 
 
 def main(bench):
@@ -307,3 +524,12 @@ def main(bench):
         raise SystemExit(f"{bench} post: {error}") from None
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] != "window":
+        raise SystemExit("usage: python3 -m logic.power window RUN_FOLDER OUT_FOLDER")
+    try:
+        print(compare(sys.argv[2], sys.argv[3]))
+    except Failure as error:
+        raise SystemExit(f"logic window: {error}") from None
