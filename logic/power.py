@@ -34,15 +34,19 @@ LOAD_FARADS = 5e-15
 LEAD_SECONDS = 1e-6
 DONE_SECONDS = 20e-9
 
-# short window: the settle is averaged over whole cycles of its counter's low bits, and the second run
-# takes over from the first run's registers two settle cycles before the counting
+# short window: each run starts from the registers that the one before left, with the counters moved on
+# over the cycles skipped, and each window spans whole cycles of its counter's low four bits
 SETTLE_START = 8
 SETTLE_WINDOW = 16
 TAKEOVER = 2
+ENTRY_CYCLES = 4
+COUNT_WINDOW = 16
 SETTLE_CYCLES = 128
-COUNTER = "cycles"
+REGISTERS = ("cycles", "count", "osr_held", "chop")
+B_MARGIN = 10e-9
 
-# slave latch of each flip-flop cell, the node that follows Q and the one that follows its complement
+# slave latch of each flip-flop cell, the node that follows Q and the one that follows its complement.
+# every run starts with the clock low, where the master follows D, so only the slave holds state
 SLAVES = {"sky130_fd_sc_hd__dfrtp_1": ("a_1108_47#", "a_1283_21#"),
           "sky130_fd_sc_hd__dfstp_1": ("a_1032_413#", "a_1182_261#")}
 SEQUENTIAL = re.compile(r"__(?:df|dl|edf|sdf|sdl)")
@@ -217,8 +221,8 @@ def flip_flops(path):
     return found
 
 
-def counter_nets(path):
-    """Nets of the settle counter's bits, least significant first, as logic/netlist.py names them."""
+def register_nets(path, name):
+    """Nets of a register's bits, least significant first, named as logic/netlist.py names them."""
     try:
         design = json.loads(Path(path).read_text())
     except OSError as error:
@@ -228,12 +232,15 @@ def counter_nets(path):
     modules = [module for module in design.get("modules", {}).values() if "top" in module.get("attributes", {})]
     if len(modules) != 1:
         raise Failure(f"{path}: {len(modules)} top modules, expected 1")
-    entry = modules[0].get("netnames", {}).get(COUNTER)
+    entry = modules[0].get("netnames", {}).get(name)
     if not entry:
-        raise Failure(f"{path}: no net {COUNTER}")
-    if not all(isinstance(bit, int) for bit in entry["bits"]):
-        raise Failure(f"{path}: {COUNTER} has constant bits")
-    return [f"n{bit}" for bit in entry["bits"]]
+        raise Failure(f"{path}: no net {name}")
+    bits = entry["bits"]
+    if not all(isinstance(bit, int) for bit in bits):
+        raise Failure(f"{path}: {name} has constant bits")
+    if name in modules[0].get("ports", {}):
+        return [name] if len(bits) == 1 else [f"{name}{index}" for index in range(len(bits))]
+    return [f"n{bit}" for bit in bits]
 
 
 def node(net, pins):
@@ -310,7 +317,7 @@ def deck(header, times, waves, start, stop, measures, saves=(), initial=None):
     lines += ["", "* logic", f"xlogic {' '.join('0' if pin == 'vss' else pin for pin in pins)} {SUBCKT}"]
     lines += [f"c{pin} {pin} 0 {LOAD_FARADS:g}" for pin in OUTPUTS]
     if initial:
-        lines += ["", "* slave latches as the first run left them"]
+        lines += ["", "* registers carried over"]
         lines += [f".ic v({name})={volts:.4f}" for name, volts in initial.items()]
 
     lines += ["", ".control",
@@ -400,73 +407,140 @@ def chain_full(source, folder, header):
             "logic_count": values["logic_count"], "logic_done_ns": late * 1e9, "logic_minutes": seconds / 60}
 
 
-def chain_short(source, folder, header):
-    """Logic power from a settle window and a second run that carries the registers over to done."""
-    window, times, waves = chain_inputs(source)
-    supply = pwl(times, waves[SUPPLY])
-    half = value_at(supply, window["t_pd"]) / 2
-    quiet = quiet_points(times, waves["v(clkg)"], half, window["t_pd"])
-    pins = subcircuit_pins(GATES)
-    flops = flip_flops(GATES)
-    owner = {net: instance for instance, _, net in flops}
-    counter = counter_nets(DESIGN)
-    if not all(net in owner for net in counter):
-        raise Failure(f"{GATES}: the {COUNTER} nets {' '.join(counter)} are not all flip-flop outputs")
-    settle_end = SETTLE_START + SETTLE_WINDOW
-    if len(quiet) <= settle_end:
-        raise Failure(f"{Path(source) / WAVES}: {len(quiet)} clock cycles after pd release")
-
-    # pd release through the settle window
-    start = window["t_pd"] - LEAD_SECONDS
-    first, last = quiet[SETTLE_START], quiet[settle_end]
-    stop = last + DONE_SECONDS
-    covered(source, times, start, stop)
-    measures = charge("startup", window["t_pd"] - start, first - start) + charge("settle", first - start, last - start)
-    measures += [f"meas tran q_{instance} find v({node(net, pins)}) at={last - start:.9e}" for instance, _, net in flops]
-    saves = [f"v({node(net, pins)})" for _, _, net in flops]
-    names = ("startup_charge", "startup_vccd", "settle_charge", "settle_vccd",
-             *(f"q_{instance}" for instance, _, _ in flops))
-    settle, settle_seconds = simulate(folder, deck(header, times, waves, start, stop, measures, saves), names,
-                                      "logic_settle")
-
-    # registers at the end of the window, with the counter moved on to two cycles before the counting
+def register_levels(values, flops, half, stem):
     levels = {}
     for instance, _, net in flops:
-        volts = settle[f"q_{instance}"]
+        volts = values[f"q_{instance}"]
         if LEVEL_MARGIN * 2 * half < volts < (1 - LEVEL_MARGIN) * 2 * half:
-            raise Failure(f"{instance} ({net}) stood at {volts:.3f} V at the end of the settle window")
+            raise Failure(f"{instance} ({net}) stood at {volts:.3f} V at the end of {stem}")
         levels[instance] = volts > half
-    counted = sum(1 << bit for bit, net in enumerate(counter) if levels[owner[net]])
-    takeover = settle_end + SETTLE_CYCLES - TAKEOVER - counted
-    if not settle_end < takeover < len(quiet):
-        raise Failure(f"the settle counter read {counted} after {settle_end} clock edges")
-    for bit, net in enumerate(counter):
-        levels[owner[net]] = bool((SETTLE_CYCLES - TAKEOVER) >> bit & 1)
+    return levels
 
-    # takeover through done
-    resume = quiet[takeover]
-    stop = window["t_done"] + DONE_SECONDS
-    covered(source, times, resume, stop)
-    rail = value_at(supply, resume)
+
+def read_register(levels, owner, nets):
+    return sum(1 << bit for bit, net in enumerate(nets) if levels[owner[net]])
+
+
+def write_register(levels, owner, nets, value):
+    if not 0 <= value < 1 << len(nets):
+        raise Failure(f"{value} does not fit the {len(nets)} bits of {' '.join(nets)}")
+    for bit, net in enumerate(nets):
+        levels[owner[net]] = bool(value >> bit & 1)
+
+
+def slave_states(levels, flops, rail):
+    """Initial conditions that put every slave latch at its register level."""
     initial = {}
     for instance, cell, _ in flops:
         follower, complement = SLAVES[cell]
         initial[f"xlogic.{instance}.{follower}"] = rail if levels[instance] else 0.0
         initial[f"xlogic.{instance}.{complement}"] = 0.0 if levels[instance] else rail
-    measures = charge("counting", 0, window["t_done"] - resume) + done_measures(stop - resume)
-    counting, counting_seconds = simulate(
-        folder, deck(header, times, waves, resume, stop, measures, DONE_SAVES, initial),
-        ("counting_charge", "counting_vccd", "logic_done", "logic_count"), "logic_counting")
-    late = done_offset(counting, resume, window)
+    return initial
 
-    # settle window stretched over the cycles skipped
-    joules = -(settle["startup_charge"] * settle["startup_vccd"]
-               + settle["settle_charge"] * settle["settle_vccd"] * (resume - first) / (last - first)
-               + counting["counting_charge"] * counting["counting_vccd"])
-    logic_uw = joules / (window["t_done"] - window["t_pd"]) * 1e6
+
+def sampled_ones(corners, edges, half):
+    """How many of the clock edges find b high, each with b steady for B_MARGIN either side."""
+    ones = 0
+    for edge in edges:
+        levels = {value_at(corners, edge + offset) > half for offset in (-B_MARGIN, 0.0, B_MARGIN)}
+        if len(levels) != 1:
+            raise Failure(f"b changes within {B_MARGIN * 1e9:g} ns of the clock edge at {edge:g} s")
+        ones += levels.pop()
+    return ones
+
+
+def chain_short(source, folder, header):
+    """Logic power from a settle window and a counting window, the registers carried from run to run."""
+    window, times, waves = chain_inputs(source)
+    t_pd, t_done = window["t_pd"], window["t_done"]
+    supply = pwl(times, waves[SUPPLY])
+    half = value_at(supply, t_pd) / 2
+    quiet = quiet_points(times, waves["v(clkg)"], half, t_pd)
+    edges = [edge for edge in crossings(times, waves["v(clkg)"], half)[0] if edge > t_pd]
+    pins = subcircuit_pins(GATES)
+    flops = flip_flops(GATES)
+    owner = {net: instance for instance, _, net in flops}
+    nets = {name: register_nets(DESIGN, name) for name in REGISTERS}
+    for name, bits in nets.items():
+        if not all(net in owner for net in bits):
+            raise Failure(f"{GATES}: the nets of {name} ({' '.join(bits)}) are not all flip-flop outputs")
+
+    def run(stem, begin, end, initial, measures, names, read_at=None, saves=()):
+        """One run from begin to end, with every register read at read_at if given."""
+        covered(source, times, begin, end)
+        if read_at is not None:
+            probes = {instance: node(net, pins) for instance, _, net in flops}
+            measures = measures + [f"meas tran q_{instance} find v({probe}) at={read_at - begin:.9e}"
+                                   for instance, probe in probes.items()]
+            saves = (*saves, *(f"v({probe})" for probe in probes.values() if f"v({probe})" not in saves))
+            names = (*names, *(f"q_{instance}" for instance in probes))
+        text = deck(header, times, waves, begin, end, measures, saves, initial)
+        values, seconds = simulate(folder, text, names, stem)
+        levels = register_levels(values, flops, half, stem) if read_at is not None else None
+        return values, levels, seconds
+
+    # pd release through the settle window
+    settle_first, settle_last = SETTLE_START, SETTLE_START + SETTLE_WINDOW
+    if len(quiet) <= settle_last:
+        raise Failure(f"{Path(source) / WAVES}: {len(quiet)} clock cycles after pd release")
+    begin = t_pd - LEAD_SECONDS
+    measures = (charge("settle_run", t_pd - begin, quiet[settle_last] - begin)
+                + charge("settle", quiet[settle_first] - begin, quiet[settle_last] - begin))
+    settle, levels, settle_seconds = run(
+        "logic_settle", begin, quiet[settle_last] + DONE_SECONDS, None, measures,
+        ("settle_run_charge", "settle_run_vccd", "settle_charge", "settle_vccd"), quiet[settle_last])
+
+    # the last settle cycles and the first counting cycles, the counter moved on
+    counted = read_register(levels, owner, nets["cycles"])
+    entry_first = settle_last + SETTLE_CYCLES - TAKEOVER - counted
+    entry_last = entry_first + TAKEOVER + ENTRY_CYCLES
+    if not settle_last < entry_first < entry_last < len(quiet):
+        raise Failure(f"the settle counter read {counted} after {settle_last} clock edges")
+    write_register(levels, owner, nets["cycles"], SETTLE_CYCLES - TAKEOVER)
+    begin = quiet[entry_first]
+    entry, levels, entry_seconds = run(
+        "logic_entry", begin, quiet[entry_last] + DONE_SECONDS, slave_states(levels, flops, value_at(supply, begin)),
+        charge("entry", 0, quiet[entry_last] - begin), ("entry_charge", "entry_vccd"), quiet[entry_last])
+
+    # the deck's done must follow the edge at which the counter reaches the conversion length
+    cycles = read_register(levels, owner, nets["cycles"])
+    length = 1 << read_register(levels, owner, nets["osr_held"])
+    last_edge = entry_last + length - cycles - 1
+    if last_edge >= len(edges) or abs(edges[last_edge] - t_done) > DONE_SECONDS:
+        raise Failure(f"the deck's done at {t_done:g} s is not at the clock edge {length - cycles} cycles after "
+                      f"the counting run read its counter at {cycles}")
+
+    # the counting window and done, with the counter, the result and chop moved on
+    counting_first = last_edge - COUNT_WINDOW
+    if counting_first <= entry_last:
+        raise Failure(f"a counting window of {COUNT_WINDOW} cycles does not fit {length} cycles")
+    ones = sampled_ones(pwl(times, waves["v(b)"]), edges[entry_last:counting_first], half)
+    write_register(levels, owner, nets["count"], read_register(levels, owner, nets["count"]) + ones)
+    write_register(levels, owner, nets["cycles"], cycles + counting_first - entry_last)
+    # chop rises once the counter reaches half the conversion length
+    if cycles + counting_first - entry_last >= length // 2:
+        write_register(levels, owner, nets["chop"], 1)
+    begin = quiet[counting_first]
+    measures = (charge("counting", 0, quiet[last_edge] - begin) + charge("final", 0, t_done - begin)
+                + done_measures(t_done + DONE_SECONDS - begin))
+    counting, _, counting_seconds = run(
+        "logic_counting", begin, t_done + DONE_SECONDS, slave_states(levels, flops, value_at(supply, begin)),
+        measures, ("counting_charge", "counting_vccd", "final_charge", "final_vccd", "logic_done", "logic_count"),
+        saves=DONE_SAVES)
+    late = done_offset(counting, begin, window)
+
+    # simulated stretches as they are, and each window stretched over the cycles skipped after it
+    settle_skipped = (quiet[entry_first] - quiet[settle_last]) / (quiet[settle_last] - quiet[settle_first])
+    counting_skipped = (quiet[counting_first] - quiet[entry_last]) / (quiet[last_edge] - quiet[counting_first])
+    joules = -(settle["settle_run_charge"] * settle["settle_run_vccd"]
+               + settle["settle_charge"] * settle["settle_vccd"] * settle_skipped
+               + entry["entry_charge"] * entry["entry_vccd"]
+               + counting["counting_charge"] * counting["counting_vccd"] * counting_skipped
+               + counting["final_charge"] * counting["final_vccd"])
+    logic_uw = joules / (t_done - t_pd) * 1e6
     return {"logic_uw": logic_uw, "active_uw": window["analog_uw"] + logic_uw,
             "logic_count": counting["logic_count"], "logic_done_ns": late * 1e9,
-            "logic_minutes": (settle_seconds + counting_seconds) / 60}
+            "logic_minutes": (settle_seconds + entry_seconds + counting_seconds) / 60}
 
 
 def chain():
