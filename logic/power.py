@@ -19,8 +19,6 @@ LIMITS = ROOT / "signoff" / "guardtherm.limits.toml"
 
 WAVES = "logic_waves.txt"
 WINDOW = "logic_window.txt"
-DECK = "logic.sp"
-LOG = "logic.log"
 
 # waveform columns the decks write, and the gate netlist's pin each one drives
 INPUTS = {"v(clkg)": "clkg", "v(pd)": "pd", "v(b)": "b",

@@ -8,7 +8,7 @@ The chain and idle decks cosimulate tsense_ctrl in Icarus through d_cosim, so th
 |---|---|---|
 | gate netlist | `make gates` (part of `make all`), `logic/synth.tcl`, `logic/netlist.py` | Yosys reads `rtl/tsense_ctrl.sv` with read_slang and maps it to sky130_fd_sc_hd with the tt Liberty. `logic/netlist.py` writes `build/logic/tsense_ctrl_gates.spice`, one subcircuit whose instances are the kit's own cell subcircuits, with VPWR and VPB on vccd and VGND and VNB on vss. The kit's `sky130_fd_sc_hd.spice` is included by its path under `$PDK_ROOT` at run time. |
 | waveforms | end of the `.control` block of `benches/chain.sp` and `benches/idle.sp` | `wrdata logic_waves.txt` of clkg, pd, b, osr[3:0] and vccd over the whole transient, and `print ... > logic_window.txt` of the deck's window and analog figure |
-| logic simulation | `benches/chain_post.py`, `benches/idle_post.py`, code in `logic/power.py` | an ngspice deck `logic.sp` in the run folder, at the deck's corner, run on one thread; figures printed as `name = value` |
+| logic simulation | `benches/chain_post.py`, `benches/idle_post.py`, code in `logic/power.py` | ngspice decks in the run folder at the deck's corner, each run on one thread: `logic.sp` for idle, and `logic_settle.sp`, `logic_entry.sp` and `logic_counting.sp` for the chain (see Short window); figures printed as `name = value` |
 
 The netlist holds 212 cells: 35 dfrtp_1 and 6 dfstp_1 flip-flops, one conb_1 and 170 combinational cells, 2,414 transistors in all. The lpflow cells, which need their own rails, and the probe cells are excluded from mapping. `logic/netlist.py` fails on a cell missing from the SPICE library, a pin the library does not have, or a pin tied to a constant, and it writes the count of transistors without junction areas into the netlist's second line.
 
@@ -17,19 +17,48 @@ The logic deck is built as follows:
 - The corner lines (model includes, parameters, `.option` and `.temp`) are the ones the deck itself ran with, taken from the lines of its `run.sp` above `.include cells.spice`.
 - vccd comes from a PWL of the deck's vccd. Every input (clkg, pd, b, osr[3:0]) comes from a PWL of the deck's waveform through 1 kΩ, and every output carries 5 fF.
 - Each PWL keeps every sample of the deck's waveform within 20 mV (swinging-door compression), so a flat stretch becomes one segment and an edge a few.
-- The simulation starts 1 µs before the deck's pd edge, with time counted from there, and the vccd source's current is averaged over the deck's own window.
+- A run that starts from power-down starts 1 µs before the deck's pd edge, with time counted from there.
+- The charge drawn from the vccd source is integrated over each window (`meas ... integ`) and divided by the window's length. `meas ... avg` is not used for the current, because it leaves out the part steps at both ends of its window, which is up to 1 % over a few cycles at the 50 ns maximum step.
 - The solver is KLU. With Sparse 1.3 the 2,414 transistors took three times as long. The fault of KLU in `.noise` does not touch a transient.
 
 | bench | simulated | averaged over | printed |
 |---|---|---|---|
-| chain | 1 µs before pd release to 20 ns after done | pd release (pd falling through vccd/2) to done (rising through vccd/2) | `logic_uw`, `active_uw = analog_uw + logic_uw`, `logic_count`, `logic_done_ns`, `logic_minutes` |
+| chain | three runs, 47 of the 195 clock cycles and the 1 µs lead (see Short window) | pd release (pd falling through vccd/2) to done (rising through vccd/2) | `logic_uw`, `active_uw = analog_uw + logic_uw`, `logic_count`, `logic_done_ns`, `logic_minutes` |
 | idle | 1 µs before pd rises to the end, 130.6 µs | 120.6 to 130.6 µs, as the deck | `logic_pd_na`, `pd_na = analog_pd_na + logic_pd_na`, `logic_minutes` |
 
-In the chain, the gate netlist's own done must rise within 10 ns of the cosimulated done, or the post fails. `logic_count` is the gate netlist's result register 10 ns after its done, for comparison with the deck's `count`. The post fails with no figure when a file is missing or does not parse, when a waveform does not cover the window, when the gate netlist is missing or has other pins, and when ngspice exits non-zero or prints an error.
+In the chain, the gate netlist's own done must rise within 10 ns of the cosimulated done, or the post fails. `logic_count` is the gate netlist's result register 10 ns after its done, for comparison with the deck's `count`. Both come from the chain's last run. The post fails with no figure when a file is missing or does not parse, when a waveform does not cover the window, when the gate netlist is missing or has other pins, and when ngspice exits non-zero or prints an error.
 
-The chain's post simulates the logic only at corners where a row of the specification judges `chain.active_uw` (tt alone, read from `signoff/guardtherm.limits.toml`), because the whole window takes the logic deck about 20 minutes (see Accuracy and run time). At ss and ff it prints nothing. The idle post runs at every corner.
+The chain's post simulates the logic only at corners where a row of the specification judges `chain.active_uw` (tt alone, read from `signoff/guardtherm.limits.toml`), because even the short window takes the logic about 3 minutes (see Accuracy and run time). At ss and ff it prints nothing. The idle post runs at every corner.
 
 The clock pins of the flip-flops are charged by the PWL source, whose current is not counted. In the deck they are charged from vccd by clkgen's clock buffer, through the 100 fF stand-in on clkg, which the analog figure already holds. The Liberty gives 1.79 fF a CLK pin, 73 fF for the 41 flip-flops, so the stand-in counts about 27 fF more than the pins (0.17 µW at 2 MHz). No clock buffers are in the netlist.
+
+## Short window
+
+In the settle only the cycle counter moves, and in the counting the cycle counter and the result register move, the latter with b. Once a few cycles have run, the logic's current is therefore periodic within each phase, and the chain's post simulates the gate netlist over three stretches of the window only. Each stretch that is skipped is given the mean current of a 16-cycle window of the run before it, which spans whole periods of the counter's low four bits. The logic's energy from pd release to done is the charge of the three runs plus each window's mean current over its skipped stretch, all times vccd, and `logic_uw` is that energy over the window's length.
+
+| run | deck | simulated | window | stands for |
+|---|---|---|---|---|
+| settle | `logic_settle.sp` | 1 µs before pd release to the 24th rising clock edge after it | edges 9 to 24 (settle counter 5 to 21) | settle counter 21 to 126 |
+| entry | `logic_entry.sp` | settle counter 126 to counting cycle 4 (6 edges, with the step to CONVERT) | none | |
+| counting | `logic_counting.sp` | the last 17 counting edges, to 20 ns after done | the 16 edges before the done edge | counting cycles 4 to 47 |
+
+The three runs simulate 47 of the 195 clock cycles from pd release to done. Every run starts and ends in the middle of a low phase of the clock (halfway between the fall and the next rise, both through vccd/2).
+
+The settle run starts from power-down like the whole window. The entry and counting runs start from the registers that the run before them read at its end. There the Q of each of the 41 flip-flops is read and must lie within 10 % of a rail, or the post fails. The next run sets each flip-flop's slave latch by `.ic` on its two storage nodes (a_1108_47# and a_1283_21# in dfrtp_1, a_1032_413# and a_1182_261# in dfstp_1), and its operating point sets the rest. The clock is low there, so the master latch follows D. Any other sequential cell in the gate netlist fails the post. The flip-flops of each register are found through the register's net names in `build/logic/tsense_ctrl.json`, named as `logic/netlist.py` names the nets.
+
+Before a run starts, the registers that move during the skipped cycles are moved on as `rtl/tsense_ctrl.sv` moves them:
+
+| register | moved on by |
+|---|---|
+| cycles | one for each rising clock edge skipped, and set to 126 for the entry run |
+| count | the deck's b at each rising clock edge skipped; b must be steady for 10 ns either side of each such edge, or the post fails |
+| chop | set once the counter reaches half the conversion length |
+
+The state, osr_held, run, rst_int, done and the pd synchroniser are carried as read. The settle counter read at the end of the settle run places the entry run, and the conversion length (2 to the power osr_held, as read at the end of the entry run) places the counting run. The deck's done must lie within 20 ns of the clock edge at which the counter reaches that length, or the post fails before the counting run.
+
+The `logic_count` and `logic_done_ns` checks are kept in the chain post and run in CI. They now check the carried registers as well as the gate netlist, since a wrong counter or result register moves done by whole cycles or changes the count. The gate netlist is not simulated over the 148 skipped cycles, so a fault of the gate netlist that shows only there (a carry into a counter bit that toggles only in those cycles, for example) is no longer caught by the chain post. The whole window, which does catch it, is kept as `make logic-window`, which is not part of CI.
+
+`make logic-window` runs the whole window and the short window side by side, one core each, on the waveforms that a chain run saved (by default `signoff sim signoff/guardtherm.toml chain --corner tt --out build/chain_tt`, with that run's start-up file), and prints both sets of figures. Its decks, logs and summary are in `build/logic_window`. The short window's logic_uw must lie within 1 % of the whole window's.
 
 ## Results
 
@@ -53,6 +82,20 @@ Schematic of every block but fe_pair, which is its extracted netlist with merged
 
 In power-down the gated clock is static and every flip-flop is held in reset, so the logic draws leakage alone. b sits at vccd from the comparator. During the 128-cycle settle b stays low, so the result register does not move until the counting starts.
 
+### Short window against the whole window
+
+| figure | whole window | short window |
+|---|---|---|
+| logic_uw | 1.73693 µW | 1.73815 µW (+0.070 %) |
+| active_uw | 64.7285 µW | 64.7298 µW (+0.002 %) |
+| logic_count, deck's count 28 | 28 | 28 |
+| logic_done_ns | −2.231 ns | −2.226 ns |
+| logic simulation on one core | 9.6 min, 78,181 iterations | 3.1 min, 19,418 iterations in three runs |
+
+These come from `make logic-window` at commit 612447f, on the waveforms saved by `signoff sim signoff/guardtherm.toml chain --corner tt -j 1 --out build/chain_tt` at commit 69b6ab4: fe_pair, fe_core and fe_amp extracted with merged fingers, clkgen, sampler, int_ota and the comparator on their schematics, tt, and the deck's analog_uw was 62.99 µW. The two windows ran at the same time, one core each. In that signoff run, the post of commit 69b6ab4 (the whole window, with `meas ... avg`) printed logic_uw = 1.73688 µW in 11.9 minutes, with another simulation on the second core.
+
+In the short window the settle averaged 0.916 µA over its 16 cycles and the counting 1.035 µA over its 16 cycles.
+
 ## Accuracy and run time
 
 The step settings were checked on the waveforms of a stand-in deck, run through `signoff sim` from a scratch configuration outside `signoff/` (an ideal clock gated as in clkgen, pd as in the chain, b a pulse, the logic cosimulated). The logic decks were written by `logic/power.py` from those waveforms and run by hand with the sign-off start-up file, over the first 9 cycles after pd release, against a 1 mV PWL tolerance and a 1 ns maximum step:
@@ -71,6 +114,8 @@ Most of the time goes to the clock edges. Each edge restarts the step from a few
 | post | run time on one core | ngspice iterations |
 |---|---|---|
 | chain, tt (99 µs) | 20.1 min | 77,600 |
+| chain, tt, whole window, commit 612447f | 9.6 min | 78,181 |
+| chain, tt, short window, commit 612447f | 3.1 min | 19,418 |
 | idle, tt (31 µs, static after pd) | 0.7 min | 2,315 |
 
 ## Junction areas
