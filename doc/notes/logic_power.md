@@ -96,7 +96,7 @@ These come from `make logic-window` at commit 612447f, on the waveforms saved by
 
 In the short window the settle averaged 0.916 µA over its 16 cycles and the counting 1.035 µA over its 16 cycles.
 
-The chain run with the short window in its post, `signoff sim signoff/guardtherm.toml chain --corner tt -j 1 --out build/chain_tt_short` at commit 44d11f9, printed the same figures as the short window above, with logic_minutes = 3.25, and took 8.8 minutes from start to end on this machine with no other simulation running. The same command at commit 69b6ab4 took 17.8 minutes, with another simulation on the second core for most of its post. Neither was run in CI.
+The chain run with the short window in its post, `signoff sim signoff/guardtherm.toml chain --corner tt -j 1 --out build/chain_tt_short` at commit 44d11f9, printed the same figures as the short window above, with logic_minutes = 3.25, and took 8.8 minutes from start to end on a shared machine. The same command at commit 69b6ab4 took 17.8 minutes there, with another logic simulation on the second core for most of its post. Neither was run in CI.
 
 ## Accuracy and run time
 
