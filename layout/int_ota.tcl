@@ -125,20 +125,40 @@ proc riser {net x from to} {
     }
 }
 
-# one track per net, in order of first use from the left
+# the two sides of each differential pair keep apart, p side first, quiet nets between and n side last
+set sides [dict create gp 0 inp 0 outp 0 outpi 0 foldp 0 sinkp 0 stp 0 sbp 0 \
+    gn 2 inn 2 outn 2 outni 2 foldn 2 sinkn 2 stn 2 sbn 2]
+
+proc slots {nets} {
+    set ranked [lsort -integer -index 1 [lmap net $nets {
+        list $net [expr {[dict exists $::sides $net] ? [dict get $::sides $net] : 1}]
+    }]]
+    set slots [dict create]
+    set k 0
+    set previous 1
+    foreach item $ranked {
+        lassign $item net rank
+        if {$previous == 0 && $rank == 2} { incr k }
+        dict set slots $net $k
+        incr k
+        set previous $rank
+    }
+    list $slots $k
+}
+
+# one track per net
 proc tracks {terminals start} {
     set order {}
     foreach terminal [lsort -real -index 1 $terminals] {
         set net [lindex $terminal 0]
         if {$net ni {vss vdda} && $net ni $order} { lappend order $net }
     }
+    lassign [slots $order] slots count
     set levels [dict create]
-    set k 0
-    foreach net $order {
-        dict set levels $net [expr {$start + 0.8 * $k}]
-        incr k
+    dict for {net slot} $slots {
+        dict set levels $net [expr {$start + 0.7 * $slot}]
     }
-    list $levels [expr {$start + 0.8 * max($k - 1, 0)}]
+    list $levels [expr {$start + 0.7 * max($count - 1, 0)}]
 }
 
 proc taprow {kind y} {
@@ -245,22 +265,6 @@ load int_ota -silent
 
 # rows, bottom to top, as cell source gate drain
 
-set switches {
-    {int_ota_inverter vss pd pdb} {int_ota_inverter vss chop chopb}
-    {int_ota_clamp vss pd vbn} {int_ota_clamp vss pd vbnc} {int_ota_clamp vss pd vc} {int_ota_clamp vss pd ncm}
-    {int_ota_chopper inp chopb gp} {int_ota_chopper inn chopb gn} {int_ota_chopper inp chop gn} {int_ota_chopper inn chop gp}
-    {int_ota_chopper outpi chopb outp} {int_ota_chopper outni chopb outn} {int_ota_chopper outpi chop outn} {int_ota_chopper outni chop outp}
-    {int_ota_refresh stp p1 vcm} {int_ota_refresh sbp p1 vbn} {int_ota_refresh stn p1 vcm} {int_ota_refresh sbn p1 vbn}
-    {int_ota_refresh stp p2 outp} {int_ota_refresh sbp p2 vc} {int_ota_refresh stn p2 outn} {int_ota_refresh sbn p2 vc}
-}
-
-# input pair as a cross-coupled quad, xmn1 (a) and xmn2 (b) in halves of two fingers
-set a {int_ota_input tail gp foldn}
-set b {int_ota_input tail gn foldp}
-set d {int_ota_input vss vss vss}
-set lowerpair [list $d $a $b $b $a $d]
-set upperpair [list $d $b $a $a $b $d]
-
 # tail units beside their bias diode, sinks in halves a b b a
 set d {int_ota_tail vss vss vss}
 set tail {int_ota_tail vss vbn tail}
@@ -269,42 +273,75 @@ set b {int_ota_sink vss vc sinkn}
 set e {int_ota_sink vss vss vss}
 set tails [list $d {int_ota_tail vss vbn vbn} $tail $tail $tail {int_ota_tail vss vbn vbpc} $d $e $a $b $b $a $e]
 
+# input pair as a cross-coupled quad over two rows, xmn1 (a) and xmn2 (b) in halves of two fingers
+set a {int_ota_input tail gp foldn}
+set b {int_ota_input tail gn foldp}
+set d {int_ota_input vss vss vss}
+set lowerpair [list $d $a $b $b $a $d]
+set upperpair [list $d $b $a $a $b $d]
+
 set a {int_ota_ncascode sinkp vbnc outpi}
 set b {int_ota_ncascode sinkn vbnc outni}
 set d {int_ota_ncascode vss vss vss}
-set cascodes [list $d $a $b $b $a $d {int_ota_nreplica nbc vbnc vbnc} {int_ota_ntriode vss vbnc nbc} \
-    {int_ota_level vss ncm ncm}]
+set cascodes [concat $lowerpair [list $d $a $b $b $a $d {int_ota_nreplica nbc vbnc vbnc} \
+    {int_ota_ntriode vss vbnc nbc} {int_ota_level vss ncm ncm}]]
 
-# pmos sources a b b a a b between the bias mirrors
-set a {int_ota_source vdda ibias foldp}
-set b {int_ota_source vdda ibias foldn}
-set d {int_ota_source vdda vdda vdda}
-set sources [list $d {int_ota_source vdda ibias vbn} {int_ota_source vdda ibias ibias} $a $b $b $a $a $b \
-    {int_ota_source vdda ibias vbnc} {int_ota_source vdda ibias vcm} $d]
-
-set a {int_ota_pcascode foldp vbpc outpi}
-set b {int_ota_pcascode foldn vbpc outni}
-set d {int_ota_pcascode vdda vdda vdda}
-set replica {int_ota_pcascode pbc vbpc vbpc}
-set pcascodes [list $d $a $b $b $a $d $replica $replica {int_ota_ptriode vdda vbpc pbc} \
-    {int_ota_pswitch vdda pd pdb} {int_ota_pswitch vdda chop chopb} \
-    {int_ota_pswitch vdda pdb ibias} {int_ota_pswitch vdda pdb vbpc}]
+set switches [concat $upperpair {
+    {int_ota_chopper inp chopb gp} {int_ota_chopper inn chopb gn} {int_ota_chopper inp chop gn} {int_ota_chopper inn chop gp}
+    {int_ota_chopper outpi chopb outp} {int_ota_chopper outni chopb outn} {int_ota_chopper outpi chop outn} {int_ota_chopper outni chop outp}
+    {int_ota_refresh stp p1 vcm} {int_ota_refresh sbp p1 vbn} {int_ota_refresh stn p1 vcm} {int_ota_refresh sbn p1 vbn}
+    {int_ota_refresh stp p2 outp} {int_ota_refresh sbp p2 vc} {int_ota_refresh stn p2 outn} {int_ota_refresh sbn p2 vc}
+    {int_ota_inverter vss pd pdb} {int_ota_inverter vss chop chopb}
+    {int_ota_clamp vss pd vbn} {int_ota_clamp vss pd vbnc} {int_ota_clamp vss pd vc} {int_ota_clamp vss pd ncm}
+}]
 
 set pswitches {
     {int_ota_pchopper inp chop gp} {int_ota_pchopper inn chop gn} {int_ota_pchopper inp chopb gn} {int_ota_pchopper inn chopb gp}
     {int_ota_pchopper outpi chop outp} {int_ota_pchopper outni chop outn} {int_ota_pchopper outpi chopb outn} {int_ota_pchopper outni chopb outp}
     {int_ota_prefresh stp p1b vcm} {int_ota_prefresh sbp p1b vbn} {int_ota_prefresh stn p1b vcm} {int_ota_prefresh sbn p1b vbn}
     {int_ota_prefresh stp p2b outp} {int_ota_prefresh sbp p2b vc} {int_ota_prefresh stn p2b outn} {int_ota_prefresh sbn p2b vc}
+    {int_ota_pswitch vdda pd pdb} {int_ota_pswitch vdda chop chopb}
+    {int_ota_pswitch vdda pdb ibias} {int_ota_pswitch vdda pdb vbpc} {int_ota_ptriode vdda vbpc pbc}
 }
 
-# trunk columns at the left, then the rows
+# pmos sources a b b a a b between the bias mirrors, then the pmos cascodes in halves
+set a {int_ota_source vdda ibias foldp}
+set b {int_ota_source vdda ibias foldn}
+set d {int_ota_source vdda vdda vdda}
+set sources [list $d {int_ota_source vdda ibias vbn} {int_ota_source vdda ibias ibias} $a $b $b $a $a $b \
+    {int_ota_source vdda ibias vbnc} {int_ota_source vdda ibias vcm} $d]
+set a {int_ota_pcascode foldp vbpc outpi}
+set b {int_ota_pcascode foldn vbpc outni}
+set d {int_ota_pcascode vdda vdda vdda}
+set replica {int_ota_pcascode pbc vbpc vbpc}
+lappend sources $d $a $b $b $a $d $replica $replica
+
+# trunk columns at the left for the nets in more than one channel, then the rows
+set channels [list {outp vc stp sbp stn sbn outn vcm}]
+foreach entries [list $tails $cascodes $switches $pswitches $sources] {
+    set drains {}
+    set gates {}
+    foreach entry $entries {
+        lassign $entry cell source gate drain
+        lappend drains $source $drain
+        lappend gates $gate
+    }
+    if {$entries eq $switches} { lappend gates vcm ncm }
+    lappend channels $drains $gates
+}
+set channelcount [dict create]
+foreach nets $channels {
+    foreach net [lsort -unique $nets] {
+        if {$net ni {vss vdda}} { dict incr channelcount $net }
+    }
+}
+lassign [slots [lmap net [dict keys $channelcount] {expr {[dict get $channelcount $net] > 1 ? $net : [continue]}}]] - trunkcount
 set trunknets {}
 set trunkpitch 0.7
-set trunkcount 28
 set rowstart [expr {1.6 + $trunkpitch * $trunkcount + 1.0}]
 set rightmost 0.0
 set rows {}
-foreach entries [list $switches $lowerpair $upperpair $tails $cascodes $sources $pcascodes $pswitches] {
+foreach entries [list $tails $cascodes $switches $pswitches $sources] {
     lappend rows [arrange $entries]
 }
 
@@ -321,13 +358,13 @@ set taps {}
 set spans [dict create]
 set cursor 0.3
 taprow p 0.0
-set kinds {p p p p p n n n}
+set kinds {p p p n n}
 set supplies {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
     set kind [lindex $kinds $r]
     set supply [lindex $taps end 1]
     set gates [buildrow [lindex $rows $r] $supply]
-    if {$r == 4} {
+    if {$r == 2} {
         # decoupling resistor right of the vss bar, its ends up into this row's gate channel
         set resistory [expr {$cursor - [geometry int_ota_resistor upper]}]
         set resistorx [expr {$width + 1.0 - [geometry int_ota_resistor x1]}]
@@ -457,12 +494,14 @@ rect m1 0 0 0.6 $welltop
 rect m1 [expr {$width - 0.6}] 0 $width [lindex $taps end 1]
 
 # tracks and trunks
-set k 0
+set multiple [lmap net [dict keys $spans] {
+    expr {[llength [lsort -unique [lmap use [dict get $spans $net] {lindex $use 0}]]] > 1 ? $net : [continue]}
+}]
+lassign [slots $multiple] trunkslots k
 dict for {net uses} $spans {
     set levels [lsort -real -unique [lmap use $uses {lindex $use 0}]]
     if {[llength $levels] > 1} {
-        set trunk [expr {1.6 + $trunkpitch * $k}]
-        incr k
+        set trunk [expr {1.6 + $trunkpitch * [dict get $trunkslots $net]}]
         dict set trunknets $net $trunk
         rect m2 [expr {$trunk - 0.15}] [expr {[lindex $levels 0] - 0.15}] [expr {$trunk + 0.15}] [expr {[lindex $levels end] + 0.15}]
         foreach level $levels { via2 $trunk $level }
