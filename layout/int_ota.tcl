@@ -345,12 +345,12 @@ foreach entries [list $tails $cascodes $switches $pswitches $sources] {
     lappend rows [arrange $entries]
 }
 
-# capacitor matrix: a ring of dummy units around ccp csp csn ccn, then the decoupling capacitor
+# capacitor matrix: ccp and ccn over csp and csn in a ring of dummy units, then the decoupling capacitor
 set gap 3.2
 set unitpitch [expr {[geometry int_ota_unit x2] - [geometry int_ota_unit x1] + $gap}]
 set rowpitch [expr {[geometry int_ota_unit y2] - [geometry int_ota_unit y1] + 1.5}]
 set matrixx [expr {$rowstart - [geometry int_ota_unit x1]}]
-set decouplingx [expr {$matrixx + 5 * $unitpitch + [geometry int_ota_unit x2] + $gap - [geometry int_ota_decoupling x1]}]
+set decouplingx [expr {$matrixx + 3 * $unitpitch + [geometry int_ota_unit x2] + $gap - [geometry int_ota_decoupling x1]}]
 set rightmost [expr {max($rightmost, $decouplingx + [geometry int_ota_decoupling x2] + 1.0)}]
 set width [expr {$rightmost + 1.0}]
 
@@ -394,35 +394,37 @@ set welltop [expr {[lindex $taps end-1 1] + 1.2}]
 rect nwell -0.2 $wellbottom [expr {$width + 0.2}] $welltop
 
 # capacitor channel and matrix
-set ring {}
-set terminals {}
-set stubs {}
-for {set column 0} {$column < 6} {incr column} {
-    lappend ring [list $column 0] [list $column 2]
+proc unitx {column} { expr {$::matrixx + $column * $::unitpitch} }
+proc unity {level} { expr {$::matrixy + $level * $::rowpitch} }
+proc gapx {column} { expr {[unitx $column] + [geometry int_ota_unit x2] + $::gap / 2.0} }
+
+# the bottom plates leave on metal3 in the middle of a column gap, clear of the other plates, and the top
+# plates on metal4 beside it, each ending on its own via stack below the matrix
+set terminals [list \
+    [list vc [gapx 0] m3 0.0 {{1 1 left} {1 2 left}}] \
+    [list outp [expr {[gapx 0] + 1.0}] m4 0.9 {1 1} [expr {[gapx 0] - 0.3}]] \
+    [list outn [expr {[gapx 0] + 2.0}] m4 1.8 {1 2} [expr {[gapx 0] - 1.0}]] \
+    [list sbn [gapx 1] m3 0.0 {{2 2 left}}] \
+    [list stp [expr {[gapx 1] + 1.0}] m4 0.9 {2 1} [expr {[gapx 1] - 0.3}]] \
+    [list stn [expr {[gapx 1] + 2.0}] m4 1.8 {2 2} [expr {[gapx 1] - 1.0}]] \
+    [list sbp [gapx 2] m3 0.0 {{2 1 right}}] \
+    [list vcm [expr {$decouplingx + [geometry int_ota_decoupling topleft] + 1.0}] top 0.0]]
+for {set column 0} {$column < 4} {incr column} {
+    lappend terminals [list vss [expr {[unitx $column] + [geometry int_ota_unit contact]}] dummy 0.0]
 }
-lappend ring {0 1} {5 1}
-set core {1 {outp vc} 2 {stp sbp} 3 {stn sbn} 4 {outn vc}}
-set lowestunit [geometry int_ota_unit y1]
-dict for {column plates} $core {
-    set x [expr {$matrixx + $column * $unitpitch}]
-    lappend terminals [list [lindex $plates 0] [expr {$x + [geometry int_ota_unit x1] - $gap / 2.0 + 1.0}] m4] \
-        [list [lindex $plates 1] [expr {$x + [geometry int_ota_unit x2] + $gap / 2.0}] m3]
-}
-for {set column 0} {$column < 6} {incr column} {
-    lappend terminals [list vss [expr {$matrixx + $column * $unitpitch + [geometry int_ota_unit contact]}] dummy]
-}
-lappend terminals [list vcm [expr {$decouplingx + [geometry int_ota_decoupling topleft] + 1.0}] m4] \
-    [list vss [expr {$decouplingx + [geometry int_ota_decoupling contact]}] plate]
+lappend terminals [list vss [expr {$decouplingx + [geometry int_ota_decoupling contact]}] plate 0.0]
 lassign [tracks $terminals [expr {$cursor + 0.7}]] levels last
-set ends [expr {$last + 1.0}]
-set covertop [expr {$ends - 1.0}]
-set matrixy [expr {$ends + 2.0 - $lowestunit}]
-set decouplingy [expr {$matrixy + $lowestunit - [geometry int_ota_decoupling y1]}]
+set ends [expr {$last + 2.8}]
+set covertop [expr {$ends - 3.0}]
+set matrixy [expr {$ends + 2.0 - [geometry int_ota_unit y1]}]
+set decouplingy [expr {$matrixy + [geometry int_ota_unit y1] - [geometry int_ota_decoupling y1]}]
 set supply [lindex $taps end 1]
 
-for {set column 0} {$column < 6} {incr column} {
-    for {set level 0} {$level < 3} {incr level} {
-        place int_ota_unit [expr {$matrixx + $column * $unitpitch}] [expr {$matrixy + $level * $rowpitch}]
+set ring {}
+for {set column 0} {$column < 4} {incr column} {
+    for {set level 0} {$level < 4} {incr level} {
+        place int_ota_unit [unitx $column] [unity $level]
+        if {$column % 3 == 0 || $level % 3 == 0} { lappend ring [list $column $level] }
     }
 }
 place int_ota_decoupling $decouplingx $decouplingy
@@ -430,64 +432,67 @@ place int_ota_decoupling $decouplingx $decouplingy
 # dummies: top plate onto the bottom plate's contact strip, joined around the ring
 foreach position $ring {
     lassign $position column level
-    set x [expr {$matrixx + $column * $unitpitch}]
-    set y [expr {$matrixy + $level * $rowpitch}]
+    set x [unitx $column]
+    set y [unity $level]
     rect m4 [expr {$x + [geometry int_ota_unit topleft]}] [expr {$y + [geometry int_ota_unit topbottom]}] \
         [expr {$x + [geometry int_ota_unit topright]}] [expr {$y + [geometry int_ota_unit toptop]}]
 }
-set x [expr {$matrixx + [geometry int_ota_unit topleft]}]
-set y [expr {$matrixy + 2 * $rowpitch}]
-rect m4 $x [expr {$y - 1.0}] [expr {$matrixx + 5 * $unitpitch + [geometry int_ota_unit topright]}] [expr {$y + 1.0}]
-foreach column {0 5} {
-    set x [expr {$matrixx + $column * $unitpitch}]
-    rect m4 [expr {$x - 1.0}] $matrixy [expr {$x + 1.0}] [expr {$matrixy + 2 * $rowpitch}]
+rect m4 [expr {[unitx 0] + [geometry int_ota_unit topleft]}] [expr {[unity 3] - 1.0}] \
+    [expr {[unitx 3] + [geometry int_ota_unit topright]}] [expr {[unity 3] + 1.0}]
+foreach column {0 3} {
+    rect m4 [expr {[unitx $column] - 1.0}] [unity 0] [expr {[unitx $column] + 1.0}] [unity 3]
 }
 
-# core plates out through the column gaps, top plates on metal4 and bottom plates on metal3
-set y [expr {$matrixy + $rowpitch}]
 foreach terminal $terminals {
-    lassign $terminal net x kind
+    lassign $terminal net x kind drop units strap
+    set end [expr {$ends - $drop}]
     switch $kind {
-        m4 {
-            if {$net eq "vcm"} {
-                set from [expr {$decouplingy + [geometry int_ota_decoupling topbottom] + 1.0}]
-            } else {
-                set from [expr {$y + [geometry int_ota_unit topbottom] + 0.6}]
-                rect m4 [expr {$x - 0.2}] [expr {$from - 0.4}] [expr {$x + 2.0}] $from
-            }
-            rect m4 [expr {$x - 0.2}] $ends [expr {$x + 0.2}] $from
-            via3 $x $ends
-            rect m3 [expr {$x - 0.3}] [expr {$ends - 0.3}] [expr {$x + 0.3}] [expr {$ends + 0.3}]
-            via2 $x $ends
-            set from $ends
-        }
         m3 {
-            set from [expr {$y + [geometry int_ota_unit y1] + 0.4}]
-            rect m3 [expr {$x - 1.8}] [expr {$from - 0.4}] [expr {$x + 0.2}] $from
-            rect m3 [expr {$x - 0.2}] $ends [expr {$x + 0.2}] $from
-            via2 $x $ends
-            set from $ends
+            set highest $end
+            foreach unit $units {
+                lassign $unit column level side
+                set y [expr {[unity $level] + [geometry int_ota_unit y1]}]
+                set edge [expr {[unitx $column] + [geometry int_ota_unit [expr {$side eq "left" ? "x1" : "x2"}]]}]
+                rect m3 [expr {min($edge, $x) - 0.2}] $y [expr {max($edge, $x) + 0.2}] [expr {$y + 0.4}]
+                set highest [expr {max($highest, $y + 0.4)}]
+            }
+            rect m3 [expr {$x - 0.2}] $end [expr {$x + 0.2}] $highest
+            via2 $x $end
+        }
+        m4 {
+            lassign $units column level
+            set y [expr {[unity $level] + [geometry int_ota_unit topbottom] + 0.2}]
+            rect m4 [expr {$strap - 0.2}] $y [expr {[unitx $column] + [geometry int_ota_unit topleft] + 0.5}] [expr {$y + 0.4}]
+            rect m4 [expr {$strap - 0.2}] [expr {$end - 0.2}] [expr {$strap + 0.2}] [expr {$y + 0.4}]
+            rect m4 [expr {$strap - 0.2}] [expr {$end - 0.2}] [expr {$x + 0.2}] [expr {$end + 0.2}]
+        }
+        top {
+            set y [expr {$decouplingy + [geometry int_ota_decoupling topbottom] + 1.0}]
+            rect m4 [expr {$x - 0.2}] $end [expr {$x + 0.2}] $y
         }
         dummy {
-            set from $matrixy
-            via2 $x $from
+            set end [unity 0]
+            via2 $x $end
         }
         plate {
-            set from [expr {$decouplingy + [geometry int_ota_decoupling contactbottom] + 0.3}]
-            via2 $x $from
+            set end [expr {$decouplingy + [geometry int_ota_decoupling contactbottom] + 0.3}]
+            via2 $x $end
         }
     }
+    if {$kind in {m4 top}} {
+        via3 $x $end
+        rect m3 [expr {$x - 0.3}] [expr {$end - 0.3}] [expr {$x + 0.3}] [expr {$end + 0.3}]
+        via2 $x $end
+    }
     if {$net eq "vss"} {
-        rect m2 [expr {$x - 0.14}] [expr {$supply - 0.14}] [expr {$x + 0.14}] [expr {$from + 0.14}]
+        rect m2 [expr {$x - 0.14}] [expr {$supply - 0.14}] [expr {$x + 0.14}] [expr {$end + 0.14}]
         via1 $x $supply
     } else {
-        rect m2 [expr {$x - 0.14}] [expr {[dict get $levels $net] - 0.14}] [expr {$x + 0.14}] [expr {$from + 0.14}]
+        rect m2 [expr {$x - 0.14}] [expr {[dict get $levels $net] - 0.14}] [expr {$x + 0.14}] [expr {$end + 0.14}]
         via2 $x [dict get $levels $net]
         dict lappend spans $net [list [dict get $levels $net] $x]
     }
 }
-set height [expr {max($matrixy + 2 * $rowpitch + [geometry int_ota_unit y2], \
-    $decouplingy + [geometry int_ota_decoupling y2]) + 0.5}]
 
 # supply bars, vdda left and vss right
 rect m1 0 0 0.6 $welltop
