@@ -110,55 +110,50 @@ proc resistor {name length} {
         x1 $left x2 $right bottom $bottom top $top]
 }
 
-# wiring scheme: every terminal rises on metal2 to a metal3 track of its net in the channel beside its
-# row, gates into the channel above and sources and drains into the channel below. a net that uses
-# more than one channel has a metal2 trunk at the left. supplies end on the taps in the channels.
+# wiring scheme: every terminal runs in metal1 to a metal2 track of its net in the channel beside its row,
+# gates into the channel above and sources and drains into the channel below. a net in more than one
+# channel has a metal3 trunk near the middle of its terminals. supplies end on the taps in the channels.
 
 proc riser {net x from to} {
-    rect m2 [expr {$x - 0.14}] [expr {min($from, $to) - 0.14}] [expr {$x + 0.14}] [expr {max($from, $to) + 0.14}]
-    via1 $x $from
-    if {$net in {vss vdda}} {
+    rect m1 [expr {$x - 0.115}] [expr {min($from, $to)}] [expr {$x + 0.115}] [expr {max($from, $to)}]
+    if {$net ni {vss vdda}} {
         via1 $x $to
-    } else {
-        via2 $x $to
         dict lappend ::spans $net [list $to $x]
     }
 }
 
-# the two sides of each differential pair keep apart, p side first, quiet nets between and n side last
-set sides [dict create gp 0 inp 0 outp 0 outpi 0 foldp 0 sinkp 0 stp 0 sbp 0 \
-    gn 2 inn 2 outn 2 outni 2 foldn 2 sinkn 2 stn 2 sbn 2]
-
-proc slots {nets} {
-    set ranked [lsort -integer -index 1 [lmap net $nets {
-        list $net [expr {[dict exists $::sides $net] ? [dict get $::sides $net] : 1}]
-    }]]
-    set slots [dict create]
-    set k 0
-    set previous 1
-    foreach item $ranked {
-        lassign $item net rank
-        if {$previous == 0 && $rank == 2} { incr k }
-        dict set slots $net $k
-        incr k
-        set previous $rank
+# tracks packed by the left-edge rule, a net's track reaching from its terminals to its trunk
+proc pack {terminals} {
+    set spans [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x
+        if {$net in {vss vdda}} { continue }
+        if {![dict exists $spans $net]} {
+            set start [expr {[dict exists $::trunkx $net] ? [dict get $::trunkx $net] : $x}]
+            dict set spans $net [list $start $start]
+        }
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
-    list $slots $k
+    set lines {}
+    set levels [dict create]
+    foreach item [lsort -real -index 1 [lmap net [dict keys $spans] {list $net {*}[dict get $spans $net]}]] {
+        lassign $item net low high
+        set line 0
+        while {$line < [llength $lines] && [lindex $lines $line] + 1.0 > $low} { incr line }
+        if {$line == [llength $lines]} { lappend lines $high } else { lset lines $line $high }
+        dict set levels $net $line
+    }
+    list $levels [llength $lines]
 }
 
-# one track per net
 proc tracks {terminals start} {
-    set order {}
-    foreach terminal [lsort -real -index 1 $terminals] {
-        set net [lindex $terminal 0]
-        if {$net ni {vss vdda} && $net ni $order} { lappend order $net }
-    }
-    lassign [slots $order] slots count
+    lassign [pack $terminals] lines count
     set levels [dict create]
-    dict for {net slot} $slots {
-        dict set levels $net [expr {$start + 0.7 * $slot}]
+    dict for {net line} $lines {
+        dict set levels $net [expr {$start + 0.6 * $line}]
     }
-    list $levels [expr {$start + 0.7 * max($count - 1, 0)}]
+    list $levels [expr {$start + 0.6 * max($count - 1, 0)}]
 }
 
 proc taprow {kind y} {
@@ -193,27 +188,24 @@ proc buildrow {placed supplytap} {
             [list $drain [expr {$x + [geometry $cell right]}]]
     }
     lassign [tracks $terminals [expr {$::cursor + 0.7}]] levels last
-    set base [expr {$last + 1.35}]
+    set base [expr {$last + 0.75}]
     set highest $base
     set gates {}
     foreach device $placed {
         lassign $device cell x source gate drain
         set y [expr {$base - [geometry $cell bottom]}]
         place $cell $x $y
-        foreach net [list $source $drain] side {left right} drop {0.9 0.45} {
+        foreach net [list $source $drain] side {left right} {
             set column [expr {$x + [geometry $cell $side]}]
             if {$net in {vss vdda}} {
-                rect m1 [expr {$column - 0.115}] [expr {$supplytap - 0.3}] [expr {$column + 0.115}] [expr {$base + 0.2}]
+                riser $net $column [expr {$base + 0.2}] [expr {$supplytap - 0.3}]
             } else {
-                set level [expr {$base - $drop}]
-                rect m1 [expr {$column - 0.115}] [expr {$level - 0.1}] [expr {$column + 0.115}] [expr {$base + 0.2}]
-                riser $net $column $level [dict get $levels $net]
+                riser $net $column [expr {$base + 0.2}] [dict get $levels $net]
             }
         }
         set pad [expr {$y + [geometry $cell gate]}]
-        rect m1 [expr {$x - 0.145}] $pad [expr {$x + 0.145}] [expr {$pad + 0.6}]
-        lappend gates [list $gate $x [expr {$pad + 0.45}]]
-        set highest [expr {max($highest, $pad + 0.45)}]
+        lappend gates [list $gate $x $pad]
+        set highest [expr {max($highest, $pad + 0.3)}]
     }
     set ::cursor $highest
     return $gates
@@ -231,7 +223,7 @@ proc finish {gates kinds} {
     foreach terminal $gates {
         lassign $terminal net x from
         if {$net in {vss vdda}} {
-            riser $net $x $from [lindex $centres 0]
+            riser $net $x $from [expr {[lindex $centres 0] + 0.3}]
         } else {
             riser $net $x $from [dict get $levels $net]
         }
@@ -316,29 +308,7 @@ set d {int_ota_pcascode vdda vdda vdda}
 set replica {int_ota_pcascode pbc vbpc vbpc}
 lappend sources $d $a $b $b $a $d $replica $replica
 
-# trunk columns at the left for the nets in more than one channel, then the rows
-set channels [list {outp vc stp sbp stn sbn outn vcm}]
-foreach entries [list $tails $cascodes $switches $pswitches $sources] {
-    set drains {}
-    set gates {}
-    foreach entry $entries {
-        lassign $entry cell source gate drain
-        lappend drains $source $drain
-        lappend gates $gate
-    }
-    if {$entries eq $switches} { lappend gates vcm ncm }
-    lappend channels $drains $gates
-}
-set channelcount [dict create]
-foreach nets $channels {
-    foreach net [lsort -unique $nets] {
-        if {$net ni {vss vdda}} { dict incr channelcount $net }
-    }
-}
-lassign [slots [lmap net [dict keys $channelcount] {expr {[dict get $channelcount $net] > 1 ? $net : [continue]}}]] - trunkcount
-set trunknets {}
-set trunkpitch 0.7
-set rowstart [expr {1.6 + $trunkpitch * $trunkcount + 1.0}]
+set rowstart 2.0
 set rightmost 0.0
 set rows {}
 foreach entries [list $tails $cascodes $switches $pswitches $sources] {
@@ -349,10 +319,81 @@ foreach entries [list $tails $cascodes $switches $pswitches $sources] {
 set gap 3.2
 set unitpitch [expr {[geometry int_ota_unit x2] - [geometry int_ota_unit x1] + $gap}]
 set rowpitch [expr {[geometry int_ota_unit y2] - [geometry int_ota_unit y1] + 1.5}]
-set matrixx [expr {$rowstart - [geometry int_ota_unit x1]}]
+set matrixx [expr {$rowstart + 0.5 - [geometry int_ota_unit x1]}]
 set decouplingx [expr {$matrixx + 3 * $unitpitch + [geometry int_ota_unit x2] + $gap - [geometry int_ota_decoupling x1]}]
 set rightmost [expr {max($rightmost, $decouplingx + [geometry int_ota_decoupling x2] + 1.0)}]
 set width [expr {$rightmost + 1.0}]
+set resistorx [expr {$width + 1.0 - [geometry int_ota_resistor x1]}]
+set resistorends [lmap column [lrange [geometry int_ota_resistor columns] 0 0] {expr {$resistorx + $column}}]
+lappend resistorends [expr {$resistorx + [lindex [geometry int_ota_resistor columns] end]}]
+
+proc unitx {column} { expr {$::matrixx + $column * $::unitpitch} }
+proc unity {level} { expr {$::matrixy + $level * $::rowpitch} }
+proc gapx {column} { expr {[unitx $column] + [geometry int_ota_unit x2] + $::gap / 2.0} }
+
+# the bottom plates leave on metal3 in the middle of a column gap, clear of the other plates, and the top
+# plates on metal4 beside it, each ending on its own via stack below the matrix
+set platenets [list \
+    [list vc [gapx 0] m3 0.0 {{1 1 left} {1 2 left}}] \
+    [list outp [expr {[gapx 0] + 1.0}] m4 0.9 {1 1} [expr {[gapx 0] - 0.3}]] \
+    [list outn [expr {[gapx 0] + 2.0}] m4 1.8 {1 2} [expr {[gapx 0] - 1.0}]] \
+    [list sbn [gapx 1] m3 0.0 {{2 2 left}}] \
+    [list stp [expr {[gapx 1] + 1.0}] m4 0.9 {2 1} [expr {[gapx 1] - 0.3}]] \
+    [list stn [expr {[gapx 1] + 2.0}] m4 1.8 {2 2} [expr {[gapx 1] - 1.0}]] \
+    [list sbp [gapx 2] m3 0.0 {{2 1 right}}] \
+    [list vcm [expr {$decouplingx + [geometry int_ota_decoupling topleft] + 1.0}] top 0.0]]
+for {set column 0} {$column < 4} {incr column} {
+    lappend platenets [list vss [expr {[unitx $column] + [geometry int_ota_unit contact]}] dummy 0.0]
+}
+lappend platenets [list vss [expr {$decouplingx + [geometry int_ota_decoupling contact]}] plate 0.0]
+
+# every channel's terminals, in the order the rows are built
+set channels {}
+foreach placed $rows {
+    set drains {}
+    set gates {}
+    foreach device $placed {
+        lassign $device cell x source gate drain
+        lappend drains [list $source [expr {$x + [geometry $cell left]}]] [list $drain [expr {$x + [geometry $cell right]}]]
+        lappend gates [list $gate $x]
+    }
+    if {$placed eq [lindex $rows 2]} {
+        lappend gates [list vcm [lindex $resistorends 0]] [list ncm [lindex $resistorends 1]]
+    }
+    lappend channels $drains $gates
+}
+lappend channels $platenets
+
+# a trunk in the free slot of a 0.8 um grid nearest the mean of its net's terminals
+set found [dict create]
+set used [dict create]
+foreach terminals $channels {
+    foreach net [lsort -unique [lmap terminal $terminals {lindex $terminal 0}]] {
+        if {$net ni {vss vdda}} { dict incr used $net }
+    }
+    foreach terminal $terminals {
+        lassign $terminal net x
+        dict lappend found $net $x
+    }
+}
+set trunkx [dict create]
+set taken {}
+foreach net [dict keys $used] {
+    if {[dict get $used $net] < 2} { continue }
+    set xs [dict get $found $net]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    set slot [expr {round(($mean - $rowstart) / 0.8)}]
+    set last [expr {int(($width - 2.5 - $rowstart) / 0.8)}]
+    for {set step 0} {1} {incr step} {
+        set candidates [list [expr {$slot - $step}] [expr {$slot + $step}]]
+        set choice [lsearch -inline -not [lmap candidate $candidates {
+            expr {$candidate >= 0 && $candidate <= $last && $candidate ni $taken ? $candidate : "-"}
+        }] -]
+        if {$choice ne ""} { break }
+    }
+    lappend taken $choice
+    dict set trunkx $net [expr {$rowstart + 0.8 * $choice}]
+}
 
 set taps {}
 set spans [dict create]
@@ -367,7 +408,6 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     if {$r == 2} {
         # decoupling resistor right of the vss bar, its ends up into this row's gate channel
         set resistory [expr {$cursor - [geometry int_ota_resistor upper]}]
-        set resistorx [expr {$width + 1.0 - [geometry int_ota_resistor x1]}]
         place int_ota_resistor $resistorx $resistory
         set columns [lmap column [geometry int_ota_resistor columns] {expr {$resistorx + $column}}]
         set upper [expr {$resistory + [geometry int_ota_resistor upper]}]
@@ -394,25 +434,7 @@ set welltop [expr {[lindex $taps end-1 1] + 1.2}]
 rect nwell -0.2 $wellbottom [expr {$width + 0.2}] $welltop
 
 # capacitor channel and matrix
-proc unitx {column} { expr {$::matrixx + $column * $::unitpitch} }
-proc unity {level} { expr {$::matrixy + $level * $::rowpitch} }
-proc gapx {column} { expr {[unitx $column] + [geometry int_ota_unit x2] + $::gap / 2.0} }
-
-# the bottom plates leave on metal3 in the middle of a column gap, clear of the other plates, and the top
-# plates on metal4 beside it, each ending on its own via stack below the matrix
-set terminals [list \
-    [list vc [gapx 0] m3 0.0 {{1 1 left} {1 2 left}}] \
-    [list outp [expr {[gapx 0] + 1.0}] m4 0.9 {1 1} [expr {[gapx 0] - 0.3}]] \
-    [list outn [expr {[gapx 0] + 2.0}] m4 1.8 {1 2} [expr {[gapx 0] - 1.0}]] \
-    [list sbn [gapx 1] m3 0.0 {{2 2 left}}] \
-    [list stp [expr {[gapx 1] + 1.0}] m4 0.9 {2 1} [expr {[gapx 1] - 0.3}]] \
-    [list stn [expr {[gapx 1] + 2.0}] m4 1.8 {2 2} [expr {[gapx 1] - 1.0}]] \
-    [list sbp [gapx 2] m3 0.0 {{2 1 right}}] \
-    [list vcm [expr {$decouplingx + [geometry int_ota_decoupling topleft] + 1.0}] top 0.0]]
-for {set column 0} {$column < 4} {incr column} {
-    lappend terminals [list vss [expr {[unitx $column] + [geometry int_ota_unit contact]}] dummy 0.0]
-}
-lappend terminals [list vss [expr {$decouplingx + [geometry int_ota_decoupling contact]}] plate 0.0]
+set terminals $platenets
 lassign [tracks $terminals [expr {$cursor + 0.7}]] levels last
 set ends [expr {$last + 2.8}]
 set covertop [expr {$ends - 3.0}]
@@ -484,13 +506,11 @@ foreach terminal $terminals {
         rect m3 [expr {$x - 0.3}] [expr {$end - 0.3}] [expr {$x + 0.3}] [expr {$end + 0.3}]
         via2 $x $end
     }
+    via1 $x $end
     if {$net eq "vss"} {
-        rect m2 [expr {$x - 0.14}] [expr {$supply - 0.14}] [expr {$x + 0.14}] [expr {$end + 0.14}]
-        via1 $x $supply
+        riser $net $x $end [expr {$supply - 0.3}]
     } else {
-        rect m2 [expr {$x - 0.14}] [expr {[dict get $levels $net] - 0.14}] [expr {$x + 0.14}] [expr {$end + 0.14}]
-        via2 $x [dict get $levels $net]
-        dict lappend spans $net [list [dict get $levels $net] $x]
+        riser $net $x $end [dict get $levels $net]
     }
 }
 
@@ -499,16 +519,11 @@ rect m1 0 0 0.6 $welltop
 rect m1 [expr {$width - 0.6}] 0 $width [lindex $taps end 1]
 
 # tracks and trunks
-set multiple [lmap net [dict keys $spans] {
-    expr {[llength [lsort -unique [lmap use [dict get $spans $net] {lindex $use 0}]]] > 1 ? $net : [continue]}
-}]
-lassign [slots $multiple] trunkslots k
 dict for {net uses} $spans {
     set levels [lsort -real -unique [lmap use $uses {lindex $use 0}]]
-    if {[llength $levels] > 1} {
-        set trunk [expr {1.6 + $trunkpitch * [dict get $trunkslots $net]}]
-        dict set trunknets $net $trunk
-        rect m2 [expr {$trunk - 0.15}] [expr {[lindex $levels 0] - 0.15}] [expr {$trunk + 0.15}] [expr {[lindex $levels end] + 0.15}]
+    if {[dict exists $trunkx $net]} {
+        set trunk [dict get $trunkx $net]
+        rect m3 [expr {$trunk - 0.15}] [expr {[lindex $levels 0] - 0.15}] [expr {$trunk + 0.15}] [expr {[lindex $levels end] + 0.15}]
         foreach level $levels { via2 $trunk $level }
     }
     foreach level $levels {
@@ -516,16 +531,13 @@ dict for {net uses} $spans {
         foreach use $uses {
             if {[lindex $use 0] == $level} { lappend xs [lindex $use 1] }
         }
+        if {[dict exists $trunkx $net]} { lappend xs [dict get $trunkx $net] }
         set xs [lsort -real $xs]
         set left [lindex $xs 0]
-        set right [lindex $xs end]
-        if {[dict exists $trunknets $net]} { set left [dict get $trunknets $net] }
-        if {$right - $left < 0.6} { set right [expr {$left + 0.6}] }
-        rect m3 [expr {$left - 0.3}] [expr {$level - 0.15}] [expr {$right + 0.3}] [expr {$level + 0.15}]
+        set right [expr {max([lindex $xs end], $left + 0.6)}]
+        rect m2 [expr {$left - 0.3}] [expr {$level - 0.19}] [expr {$right + 0.3}] [expr {$level + 0.19}]
     }
 }
-puts "trunks $k"
-if {$k > $trunkcount} { error "$k trunks, room for $trunkcount" }
 
 # light shield over the devices, tied to the vss bar between the tracks that cross it
 set crossing {}
@@ -548,10 +560,10 @@ pin vdda m1 0.3 [expr {$welltop - 0.3}]
 pin vss m1 [expr {$width - 0.3}] 0.3
 foreach net {pd ibias inp inn outp outn vcm chop p1 p1b p2 p2b vc vbn vbnc vbpc sinkp sinkn foldp foldn tail gp gn outpi outni} {
     set span [lindex [dict get $spans $net] 0]
-    if {[dict exists $trunknets $net]} {
-        pin $net m2 [dict get $trunknets $net] [lindex $span 0]
+    if {[dict exists $trunkx $net]} {
+        pin $net m3 [dict get $trunkx $net] [lindex $span 0]
     } else {
-        pin $net m3 [lindex $span 1] [lindex $span 0]
+        pin $net m2 [lindex $span 1] [lindex $span 0]
     }
 }
 
