@@ -179,7 +179,7 @@ proc arrange {entries} {
     return $placed
 }
 
-# one row: the source and drain channel, the devices on one diffusion baseline, and the gate vias
+# one row: the source and drain channel and the devices on one diffusion baseline
 proc buildrow {placed supplytap} {
     set terminals {}
     foreach device $placed {
@@ -384,13 +384,14 @@ foreach net [dict keys $used] {
     set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
     set slot [expr {round(($mean - $rowstart) / 0.8)}]
     set last [expr {int(($width - 2.5 - $rowstart) / 0.8)}]
-    for {set step 0} {1} {incr step} {
+    for {set step 0} {$step <= $last} {incr step} {
         set candidates [list [expr {$slot - $step}] [expr {$slot + $step}]]
         set choice [lsearch -inline -not [lmap candidate $candidates {
             expr {$candidate >= 0 && $candidate <= $last && $candidate ni $taken ? $candidate : "-"}
         }] -]
         if {$choice ne ""} { break }
     }
+    if {$choice eq ""} { error "no trunk slot left for $net" }
     lappend taken $choice
     dict set trunkx $net [expr {$rowstart + 0.8 * $choice}]
 }
@@ -400,7 +401,6 @@ set spans [dict create]
 set cursor 0.3
 taprow p 0.0
 set kinds {p p p n n}
-set supplies {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
     set kind [lindex $kinds $r]
     set supply [lindex $taps end 1]
@@ -418,7 +418,6 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
                 [expr {[lindex $columns [expr {$k + 1}]] + 0.125}] [expr {$level + 0.15}]
         }
         lappend gates [list vcm [lindex $columns 0] $upper] [list ncm [lindex $columns end] $upper]
-        set resistortop [expr {$resistory + [geometry int_ota_resistor top]}]
     }
     set next [lindex $kinds [expr {$r + 1}]]
     if {$next eq ""} {
