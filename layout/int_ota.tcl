@@ -11,6 +11,10 @@ set resistor_length 130.0
 set unit 3.4
 set decoupling 20.0
 
+# track and trunk pitches, wide enough to keep the wiring's coupling below a few femtofarads a pair
+set trackpitch 0.8
+set trunkpitch 1.2
+
 proc ongrid {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]
 }
@@ -151,9 +155,9 @@ proc tracks {terminals start} {
     lassign [pack $terminals] lines count
     set levels [dict create]
     dict for {net line} $lines {
-        dict set levels $net [expr {$start + 0.6 * $line}]
+        dict set levels $net [expr {$start + $::trackpitch * $line}]
     }
-    list $levels [expr {$start + 0.6 * max($count - 1, 0)}]
+    list $levels [expr {$start + $::trackpitch * max($count - 1, 0)}]
 }
 
 proc taprow {kind y} {
@@ -364,7 +368,7 @@ foreach placed $rows {
 }
 lappend channels $platenets
 
-# a trunk in the free slot of a 0.8 um grid nearest the mean of its net's terminals
+# a trunk in the free slot of its grid nearest the mean of its net's terminals
 set found [dict create]
 set used [dict create]
 foreach terminals $channels {
@@ -376,14 +380,16 @@ foreach terminals $channels {
         dict lappend found $net $x
     }
 }
+# vc goes first and keeps its neighbouring slots free, because the cmfb plates switch beside it and a
+# coupling from one side alone shifts the output common mode
 set trunkx [dict create]
 set taken {}
-foreach net [dict keys $used] {
+foreach net [concat vc [lsearch -all -inline -not -exact [dict keys $used] vc]] {
     if {[dict get $used $net] < 2} { continue }
     set xs [dict get $found $net]
     set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
-    set slot [expr {round(($mean - $rowstart) / 0.8)}]
-    set last [expr {int(($width - 2.5 - $rowstart) / 0.8)}]
+    set slot [expr {round(($mean - $rowstart) / $trunkpitch)}]
+    set last [expr {int(($width - 2.5 - $rowstart) / $trunkpitch)}]
     for {set step 0} {$step <= $last} {incr step} {
         set candidates [list [expr {$slot - $step}] [expr {$slot + $step}]]
         set choice [lsearch -inline -not [lmap candidate $candidates {
@@ -393,7 +399,8 @@ foreach net [dict keys $used] {
     }
     if {$choice eq ""} { error "no trunk slot left for $net" }
     lappend taken $choice
-    dict set trunkx $net [expr {$rowstart + 0.8 * $choice}]
+    if {$net eq "vc"} { lappend taken [expr {$choice - 1}] [expr {$choice + 1}] }
+    dict set trunkx $net [expr {$rowstart + $trunkpitch * $choice}]
 }
 
 set taps {}
