@@ -111,7 +111,14 @@ let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
 meas ac ugf when loopdb=0 fall=1
 meas ac phase find loopph at=ugf
+* the phase can start a turn away, so the margin is folded into (-180, 180]
 let pm = 180 + phase
+if pm > 180
+  let pm = pm - 360
+end
+if pm le -180
+  let pm = pm + 360
+end
 let ugfm = ugf/1e6
 let gaindb = db({$first}.again[0])
 echo "dc_gain_db = $&gaindb"
@@ -132,6 +139,12 @@ let cmph = 180/pi*cph(cmloop)
 meas ac cmugf when cmdb=0 fall=1
 meas ac cmphase find cmph at=cmugf
 let cmpm = 180 + cmphase
+if cmpm > 180
+  let cmpm = cmpm - 360
+end
+if cmpm le -180
+  let cmpm = cmpm + 360
+end
 let cmugfm = cmugf/1e6
 let cmdc = cmdb[0]
 echo "cmfb_dc_db = $&cmdc"
