@@ -43,7 +43,7 @@ The datasheet, `doc/datasheet.md`, gives every figure with its conditions, sourc
 
 guardtherm_fe also passes DRC (KLayout's deck and Magic's full rules) and LVS on the three drawn blocks, 5,782, 2,944 and 6,210 µm². The trim bench leaves out the end-of-phase departure of vs and vref, which is listed in `signoff/pending` with the other open items: the start-up under mismatch and vs's dependence on the converter's decision, both set out in the front-end notes. `make test` prints that list.
 
-Five planted faults are [[fault]] entries, each a patch applied to a copy: `miller_to_ground` (the Miller capacitor's plate on vss in the schematic and the drawing alike, so that LVS still matches, caught by loop_phase_margin on the rebuilt extraction), `ota_sink_length` (the OTA's gain falls in the model's block simulation, caught by integrator_leak), `chop_late` (caught by logic_bench) and, in the front end's configuration, `floating_mn2` and `fe_core_segment_short` (both refused by the extraction match of `make layout`).
+Six planted faults are [[fault]] entries, each a patch applied to a copy: `miller_to_ground` (the Miller capacitor's plate on vss in the schematic and the drawing alike, so that LVS still matches, caught by loop_phase_margin on the rebuilt extraction), `ota_sink_length` (int_ota's sinks at the minimum length in the schematic and the drawing alike, so the OTA's gain falls on the rebuilt extraction, caught by integrator_leak), `chop_late` (caught by logic_bench), in the front end's configuration `floating_mn2` and `fe_core_segment_short`, and in the converter's configuration `sampler_unit_slip` (a 5C unit wired into the 4C array). The last three are refused by the extraction match of `make layout`.
 
 ## Set-up
 
@@ -54,23 +54,27 @@ make
 make test
 ```
 
-`make` compiles the logic for cosimulation, maps it with Yosys to a gate netlist on the kit's sky130_fd_sc_hd cells for the power benches' post scripts (`make gates`), draws fe_pair, fe_core and fe_amp with Magic into `build/layout/`, and writes their extracted netlists with the parallel fingers merged, which the sign-off configurations simulate. `make test` runs the unit tests of the model and the layout scripts, prints the list of open items, `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`: `guardtherm.toml` for the channel (kind models) and `guardtherm_fe.toml` for the drawn front end (kind analog, DRC, LVS and one row on each drawn block).
+`make` compiles the logic for cosimulation, maps it with Yosys to a gate netlist on the kit's sky130_fd_sc_hd cells for the power benches' post scripts (`make gates`), draws fe_pair, fe_core, fe_amp, the sampler and int_ota with Magic into `build/layout/`, and writes their extracted netlists with the parallel fingers merged, which the sign-off configurations simulate. `make test` runs the unit tests of the model and the layout scripts, prints the list of open items, `signoff/pending`, and runs `signoff run` on every configuration in `signoff/`: `guardtherm.toml` for the channel (kind models), `guardtherm_fe.toml` for the drawn front end and `guardtherm_adc.toml` for the converter's drawn blocks (both kind analog, with DRC, LVS and rows on the drawn blocks).
 
 | target | what it does |
 |---|---|
 | `make sim BENCH=chain CORNER=ss` | one bench at one corner |
 | `make master-curve` | refits the master curve at tt without mismatch and writes `model/master_curve.py` |
-| `make layout-png` | draws `doc/fe_pair.png`, `doc/fe_core.png` and `doc/fe_amp.png` from the GDS |
+| `make layout-png` | draws the pictures of the five drawn blocks, `doc/<block>.png`, from the GDS |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make startup-mismatch` | the startup bench with 100 mismatch samples at ss, −20 °C, 1.62 and 1.98 V |
 | `make ramp` | power-on with pd high, and with pd low followed by a pd pulse |
 | `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, in `build/flow` |
 | `make gates` | the logic's gate netlist on the kit's cell SPICE, in `build/logic`, for the power rows |
 | `make plots` | the trim bench at tt, ss and ff with its samples, then `doc/trimmed_error.png` and `doc/bit_density.png` |
+| `make attribution` | the untrimmed spread of the last `make test` split into the sensing pair, the mirrors, the op amp and the replica |
+| `make logic-window` | the chain's logic power over the whole window beside the post script's short window, on saved waveforms |
 
 ![fe_pair layout](doc/fe_pair.png) ![fe_core layout](doc/fe_core.png)
 
 ![fe_amp layout](doc/fe_amp.png)
+
+![sampler layout](doc/sampler.png) ![int_ota layout](doc/int_ota.png)
 
 ## Blocks
 
@@ -80,12 +84,12 @@ make test
 | fe_core | ip/fe_core.sp, layout/fe_core.tcl | res_high_po degeneration, bias outputs iamp and iota, start-up with its timer, power-down switches |
 | fe_amp | ip/fe_amp.sp, layout/fe_amp.tcl | the rest of the two-stage Miller op amp: load, tail, PMOS second stage with a degenerated sink, compensation |
 | frontend | ip/frontend.sp | wiring of fe_pair, fe_core and fe_amp, with the estimated wires between them |
-| int_ota | ip/int_ota.sp | fully differential folded cascode with an NMOS pair, input and output choppers, switched-capacitor CMFB, vcm reference |
+| int_ota | ip/int_ota.sp, layout/int_ota.tcl | fully differential folded cascode with an NMOS pair, input and output choppers, switched-capacitor CMFB, vcm reference |
 | comparator | ip/comparator.sp | StrongARM latch with a NAND SR latch |
-| sampler | ip/sampler.sp | transmission-gate switches, cap_mim_m3_1 units of 25 fF: input arrays 3C, feedback arrays 5C and 4C, Cint = 8C a side, reset switches |
+| sampler | ip/sampler.sp, layout/sampler.tcl | transmission-gate switches, cap_mim_m3_1 units of 25 fF in one common-centroid matrix with a dummy ring: input arrays 3C, feedback arrays 5C and 4C, Cint = 8C a side, reset switches |
 | clkgen | ip/clkgen.sp | clock gate of clk and pd, non-overlapping phases with early phases, complements, feedback gating by b, strobe, reset drive |
 | tsense | ip/tsense.sp | the analog top, wiring only |
-| model | model/ | the model of error and noise (front-end fits, converter with its error terms, noise from .noise), its block simulations, the two-point trim and the master curve (generated by `make master-curve`) |
+| model | model/ | the model of error and noise (front-end fits, converter with its error terms, noise from .noise), its block simulations, the two-point and one-point trims, the master curve (generated by `make master-curve`) and the attribution of the untrimmed spread |
 | tsense_ctrl | rtl/tsense_ctrl.sv | power-down synchroniser, 128-cycle settle, 2^osr counted decisions with the chop at the half, result register |
 | logic power | logic/ | synthesis script, gate netlist writer and the post scripts' simulation of the gate netlist on the kit's cell SPICE |
 

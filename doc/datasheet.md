@@ -36,14 +36,23 @@ The 128-cycle settle covers the front end's start-up and the common-mode settlin
 The count is turned into a temperature in three steps:
 
 1. The reading is r = count/N.
-2. A gain and an offset, r' = g·r + o, are stored for each part from a two-point trim. They put the readings at 25 and 70 °C at 1.8 V exactly on the master curve. Each trim reading should be the average of 32 conversions at osr 13.
+2. A trim stored for each part gives the trimmed reading r'. Each trim reading should be the average of 32 conversions at osr 13, at 1.8 V.
+   - Two-point trim: a gain and an offset, r' = g·r + o, put the readings at 25 and 70 °C exactly on the master curve.
+   - One-point trim: a gain alone, r' = g·r, puts the reading at 25 °C on the master curve. It saves the second tester insertion at the cost of a larger error.
 3. T = c0 + c1·x + c2·x², with x = r'/(1 + r').
 
-The master curve is a product constant, fitted at the typical corner without mismatch by `make master-curve`.
+The master curve is a product constant, fitted at the typical corner without mismatch by `make master-curve`, and both trims use it.
 
 | c0 | c1 | c2 |
 |---|---|---|
-| −283.4606 °C | 1173.7298 °C | −466.7752 °C |
+| −284.1851 °C | 1169.8380 °C | −460.4813 °C |
+
+| trim | error over −20 to 80 °C and 1.62 to 1.98 V, 100 samples a corner | tt | ss | ff |
+|---|---|---|---|---|
+| two-point, 25 and 70 °C | ±2.5 °C required | −0.24 to 0.27 °C | −0.40 to 0.15 °C | −0.14 to 0.76 °C |
+| one-point, 25 °C | ±2.5 °C, the project's own limit | −1.20 to 1.04 °C | −1.47 to −0.12 °C | −0.16 to 1.71 °C |
+
+Both rows come from run S, through the model with the extracted blocks and the trim-point noise of the same 32 conversions. The one-point trim leaves the sensing pair's threshold mismatch, which is an offset of ΔVGS and which a gain cannot remove (trim notes).
 
 ## Characteristics
 
