@@ -217,6 +217,19 @@ another run.
      - The same doubled tail and six Miller units, with fe_amp drawn and extracted.
      - loop bench on the extracted front end: 86.5, 85.6 and 88.2° at tt, ss and ff, and 76.9 to
        93.0° at the four crossings, the least with slow devices and low resistors and capacitors.
+   * - R10
+     - The trim bench left out the end-of-phase departure of vs and vref. A transient a sample
+       costs about a minute, hours over 300 samples, and runs share no results.
+     - major
+     - The trim bench sweeps the front end with the input arrays' charge drawn from the v2
+       branch, from the sample's own capacitance as vs charges the arrays, and the chain's post
+       script prints that estimate beside its transient, which now reads 10 to 12 µs, once the
+       loop has settled to the switching (at 4 to 6 µs it read 15 % low). Three DC estimates were
+       tried (model notes). None is within a tenth of the transient, since the rest is the loop's
+       large-signal response to the dip of vs at each switching, so the item stays open.
+     - chain at commit f1f6aa6 (`signoff run`), estimate against transient: vs 0.53 against
+       0.70 % at tt, 0.66 against 0.81 % at ss, 0.41 against 0.58 % at ff, vref 0.14 against
+       0.05 to 0.10 %. The trim bench costs about 35 core-minutes for 300 samples.
    * - R11
      - ss, 1.98 V: a settled sample's end-of-phase vs scattered by up to 20 µV and left the
        25 µV band again at 48 µs, a b-dependent converter error as well as a false start-up miss.
@@ -245,3 +258,22 @@ another run.
        and 85.6° at ss), and every bench of guardtherm on them. The OTA bench's node-based gm is 25.380 µS against the
        device's 25.371 µS at tt, and the common-mode phase margin 89.19° against 89.21°
        (schematic).
+   * - R13
+     - vs varies with σ 0.85 mV over 100 samples at 25 °C and 1.8 V, and the op amp's offset
+       explains only a part of it, so chopping the op amp alone would hardly help.
+     - minor
+     - `make attribution` splits each trim sample's departure from its corner's mean into the
+       pair (the constant part of vs's departure not explained by the op amp's offset), the
+       mirrors (the part proportional to absolute temperature), the op amp (by regression on
+       v2 − v1) and the replica (vref's departure less its response to vs). Recorded in the trim
+       notes with the one-point trim's own budget.
+     - trim samples of `signoff run` at commit f1f6aa6, share of the untrimmed variance at
+       25 °C: pair 91 to 104 %, op amp 11 %, replica 3 %, mirrors 0 to 5 %. One-point error
+       −1.47 to 1.71 °C over the corners, budget sums 1.72 to 1.87 °C.
+   * - R14
+     - int_ota's four CMFB units drawn in the sampler's matrix would fail LVS in both cells.
+     - minor
+     - The CMFB units are drawn in int_ota's own 4 × 4 matrix, whose outer twelve units are
+       dummies, and the sampler's matrix holds only its own 40 units in a ring of 30 dummies.
+     - guardtherm_adc at commit eef04ab: LVS matches the sampler (76 devices, 23 ports) and
+       int_ota (83 devices, 14 ports), DRC clean on both.

@@ -55,7 +55,7 @@ def error_plot(run, output):
             axis.axhline(limit, color="black", linewidth=0.8)
     axes[2].set_xlabel("temperature (C)")
     axes[0].legend(fontsize=8)
-    figure.suptitle("reading error at 1.62, 1.8 and 1.98 V, extracted front end, model (trim bench)", fontsize=10)
+    figure.suptitle("reading error at 1.62, 1.8 and 1.98 V, extracted blocks, model (trim bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -67,7 +67,7 @@ def density_plot(run, output):
         axis.fill_between(temps, low, high, color=colour, alpha=0.35, label=f"{corner}, {count} samples")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("3 dVGS / VGS1")
-    axis.set_title("dc bit density at 1.62 to 1.98 V, extracted front end (trim bench)", fontsize=10)
+    axis.set_title("dc bit density at 1.62 to 1.98 V, extracted front end with the sampled load (trim bench)", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -16,32 +16,35 @@ guardtherm is a temperature-sensor IP for SKY130 that uses no bipolar junction, 
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every figure with its conditions, source and run. The rows of the specification stand as follows, from `.ci/run` in a fresh clone of commit 11650a3, which printed SIGNOFF PASS for both configurations in 17.2 minutes on 8 cores. The front end (fe_pair, fe_core and fe_amp) is drawn, and its extracted netlists (Magic's, with the parallel fingers merged) are simulated in every bench, with estimated wires between the three blocks. The converter's blocks are schematics with estimated wire loads, and the logic is its gate netlist on the kit's cell SPICE in both power rows.
+The datasheet, `doc/datasheet.md`, gives every figure with its conditions, source and run. The rows of the specification stand as follows, from `signoff run` on `signoff/guardtherm.toml` at commit f1f6aa6 and on `signoff/guardtherm_adc.toml` and `signoff/guardtherm_fe.toml` at commit eef04ab, whose circuits, benches and model are the same. Each printed SIGNOFF PASS. The front end (fe_pair, fe_core and fe_amp), the sampler and int_ota are drawn, and their extracted netlists (Magic's, with the parallel fingers merged) are simulated in every bench, with estimated wires between the blocks. The comparator and clkgen are schematics with estimated wire loads, and the logic is its gate netlist on the kit's cell SPICE in both power rows.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| conversion_typical and conversion, count less 64·μ | ±2 counts | 0.52 | 0.33 | −0.31 | chain |
-| model_agreement, the model's count less the transistors' | ±2 counts | 0 | 0 | 0 | model against chain |
-| trimmed_error, 100 samples | ±2.5 °C | −0.22 to 0.28 | −0.37 to 0.15 | −0.15 to 0.78 | model, trim |
+| conversion_typical and conversion, count less 64·μ | ±2 counts | 0.52 | 0.33 | 0.69 | chain |
+| model_agreement, the model's count less the transistors' | ±2 counts | 0 | 0 | −1 | model against chain |
+| trimmed_error, 100 samples | ±2.5 °C | −0.24 to 0.27 | −0.40 to 0.15 | −0.14 to 0.75 | model, trim |
 | trimmed_error_stretch | ±2.0 °C | met | met | met | same |
-| untrimmed_spread, 3σ about the mean | printed | −7.67 to 7.55 °C | −11.54 to 0.02 °C | −0.17 to 11.19 °C | same |
-| resolution, rms of an 8192-cycle conversion | 0.2 °C | 0.066 °C | 0.072 °C | 0.061 °C | model with noise from .noise |
-| bit_density μ, −20 and 80 °C, 1.62 and 1.98 V | 0.15 to 0.85 | 0.333 to 0.569 | 0.324 to 0.553 | 0.342 to 0.585 | density |
-| startup, ΔVGS within 25 µV | 50 µs | | 17.15 µs | | startup, clocked converter |
+| one_point_error, the project's own row, 100 samples | ±2.5 °C | −1.20 to 1.04 | −1.47 to −0.12 | −0.16 to 1.71 | same |
+| untrimmed_spread, 3σ about the mean | printed | −7.79 to 7.51 °C | −11.52 to 0.08 °C | −0.38 to 11.11 °C | same |
+| resolution, rms of an 8192-cycle conversion | 0.2 °C | 0.066 °C | 0.073 °C | 0.061 °C | model with noise from .noise |
+| bit_density μ, −20 and 80 °C, 1.62 and 1.98 V | 0.15 to 0.85 | 0.333 to 0.570 | 0.325 to 0.554 | 0.342 to 0.586 | density |
+| startup, ΔVGS within 25 µV | 50 µs | | 18.65 µs | | startup, clocked converter |
 | loop_phase_margin | 45° | 86.5° | 85.6° | 88.2° | loop |
 | opamp_offset_sigma, 100 samples | 0.5 mV | 0.384 mV | | | offset |
-| ota_phase_margin and cmfb_phase_margin | 45° | 81.4° and 89.2° | 81.0° and 86.4° | 80.9° and 89.6° | ota |
-| active_power, pd release to done | 100 µW | 64.7 µW | | | chain |
+| ota_phase_margin and cmfb_phase_margin | 45° | 84.8° and 91.6° | 89.3° and 91.0° | 84.1° and 91.7° | ota |
+| active_power, pd release to done | 100 µW | 63.7 µW | | | chain |
 | power_down_current | 50 nA | 7.5 nA | | | idle |
 | logic_bench and logic_reset | 0 and 0 | 0 and 0 | | | logic, Icarus |
 | flow_violations, flow_setup_slack and flow_hold_slack, worst of the slow and fast views | 0, 0 ns, 0 ns | 0, 292.9 ns, 0.115 ns | | | flow, routed logic |
 | dvgs_supply_shift, the project's own row | ±0.2 mV | 0.039 to 0.044 mV | 0.033 to 0.041 mV | 0.047 to 0.049 mV | supply |
-| integrator_leak, the project's own row | 5e-4 a cycle | 1.9e-4 | 2.1e-4 | 2.0e-4 | model, noise |
+| integrator_leak, the project's own row | 5e-4 a cycle | 2.4e-4 | 2.4e-4 | 2.6e-4 | model, noise |
 | pair_density, drawn pair alone (guardtherm_fe) | 0.15 to 0.85 | 0.332 to 0.567 | 0.323 to 0.550 | 0.340 to 0.583 | pair |
 | core_startup, front end alone (guardtherm_fe) | 50 µs | | 19.42 µs | | frontend |
 | amp_loop_phase_margin (guardtherm_fe) | 45° | 86.5° | 85.6° | 88.2° | loop |
+| sampler_density, drawn arrays (guardtherm_adc) | 0.15 to 0.85 | 0.333 to 0.570 | 0.325 to 0.554 | 0.342 to 0.586 | density |
+| ota_loop_phase_margin and ota_cmfb_phase_margin (guardtherm_adc) | 45° | 84.8° and 91.6° | 89.3° and 91.0° | 84.1° and 91.7° | ota, with the drawn sampler |
 
-guardtherm_fe also passes DRC (KLayout's deck and Magic's full rules) and LVS on the three drawn blocks, 5,782, 2,944 and 6,210 µm². The trim bench leaves out the end-of-phase departure of vs and vref, which is listed in `signoff/pending` with the other open items: the start-up under mismatch and vs's dependence on the converter's decision, both set out in the front-end notes. `make test` prints that list.
+guardtherm_fe and guardtherm_adc also pass DRC (KLayout's deck and Magic's full rules) and LVS on the drawn blocks: fe_pair 5,782, fe_core 2,944, fe_amp 6,210, sampler 4,266 and int_ota 7,013 µm². The drawn sampler's input array stands 3.010 times the difference of its 5C and 4C arrays on both sides, against 3 in the schematic. The trim bench's estimate of the end-of-phase departure of vs and vref is not yet within a tenth of the chain's transient, and the drawn int_ota settles more slowly than its allowance at ss. Both are listed in `signoff/pending` with the other open items, the start-up under mismatch and vs's dependence on the converter's decision, set out in the front-end notes. `make test` prints that list.
 
 Six planted faults are [[fault]] entries, each a patch applied to a copy: `miller_to_ground` (the Miller capacitor's plate on vss in the schematic and the drawing alike, so that LVS still matches, caught by loop_phase_margin on the rebuilt extraction), `ota_sink_length` (int_ota's sinks at the minimum length in the schematic and the drawing alike, so the OTA's gain falls on the rebuilt extraction, caught by integrator_leak), `chop_late` (caught by logic_bench), in the front end's configuration `floating_mn2` and `fe_core_segment_short`, and in the converter's configuration `sampler_unit_slip` (a 5C unit wired into the 4C array). The last three are refused by the extraction match of `make layout`.
 

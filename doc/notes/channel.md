@@ -47,7 +47,7 @@ The settle draws about 14 µA more from vdda than the counting at tt, and twice 
 
 ## Open points
 
-- The chain takes 17.6 to 18.5 minutes at each corner with eight simulations sharing the machine (commit a7c8b59), over the 10 minutes planned. At tt its post script then simulates the logic's gate netlist for 20.1 minutes on one core (logic power notes), and the bench's limit is now 60 minutes. Before the drawn fe_pair it took 9.3 minutes at tt on an idle machine. In the `.ci/run` of commit d08d09e in a fresh clone, with the other benches sharing the machine, the chain deck took 4.3 to 4.6 minutes at each corner and the tt post script 7.8 minutes. With the whole front end extracted (`.ci/run` of commit 11650a3) they took 5.4 and 10.9 minutes, so the tt run still exceeds the 10 minutes planned. Magic's own netlist of fe_pair, with every finger and dummy a device, took the chain past its 30-minute limit, so the configurations simulate that netlist with its parallel fingers merged (layout notes). About 44 % of its time points are rejected and retried, mostly around the clock edges. Relaxing chgtol, or a larger reltol with a longer maximum step, halved the time but brought back wrong comparator decisions in the density bench at tt, so the default tolerances are kept.
+- The chain takes 17.6 to 18.5 minutes at each corner with eight simulations sharing the machine (commit a7c8b59), over the 10 minutes planned. At tt its post script then simulated the logic's gate netlist for 20.1 minutes on one core (logic power notes), and the bench's limit is 60 minutes. Before the drawn fe_pair it took 9.3 minutes at tt on an idle machine. In the `.ci/run` of commit d08d09e in a fresh clone, with the other benches sharing the machine, the chain deck took 4.3 to 4.6 minutes at each corner and the tt post script 7.8 minutes. With the whole front end extracted (`.ci/run` of commit 11650a3) they took 5.4 and 10.9 minutes, so the tt run exceeded the 10 minutes planned. The post script now simulates the gate netlist over three short windows (logic power notes), and in `signoff run signoff/guardtherm.toml` at commit f1f6aa6, with the sampler and int_ota extracted as well, the tt chain took 8.8 minutes, 5.3 for the deck and 3.5 for the post script. Magic's own netlist of fe_pair, with every finger and dummy a device, took the chain past its 30-minute limit, so the configurations simulate that netlist with its parallel fingers merged (layout notes). About 44 % of its time points are rejected and retried, mostly around the clock edges. Relaxing chgtol, or a larger reltol with a longer maximum step, halved the time but brought back wrong comparator decisions in the density bench at tt, so the default tolerances are kept.
 - The output common mode at the first counted edge is 5.2 mV from vcm at ff (chain, commit a7c8b59), over the 5 mV budget, against 1.8 mV at tt and 2.5 mV at ss.
 - The end-of-phase vref departs from its DC value by up to 0.17 % at ss, 80 °C (density), against the 0.1 % budget. Its dependence on b stays under 0.007 %, so the error is a gain term that the trim removes.
 - The density bench also prints vs_b_pct, the sampled vs's dependence on b. Each end-of-phase sample of vs from 6 µs on is sorted by b during the phase 2 that ends there or, for a phase 1, the phase 2 just before it, and the ratio of the means for b = 1 and b = 0 is averaged over the two phases. It is 0.002 to 0.092 % over the corners and supply ends (commit f6f47a1, front end extracted), against vref's budget of 0.02 %, worst at ss and −20 °C. The cause and the attempts are in the front-end notes, and the item is listed in `signoff/pending`.

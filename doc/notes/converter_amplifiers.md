@@ -68,6 +68,8 @@ pd is released at 0.5 µs and run rises at 1.1 µs with rst high, so the CMFB is
 
 Every step up to 350 mV settles within the 200 ns allowed at ss, with about 30 ns to spare for the conversion's largest step. The settled value is read 1 ns before p2 falls, about 230 ns after the p2 edge at ss. In a copy of the testbench at ss with the waveforms saved, the output 200 ns after the p2 edge was within 29 µV (0.017 %) of that value for the 172 mV step.
 
+These figures are from the schematic with its estimated wire loads. On the drawn int_ota the loop's bandwidth is a little over half of it, and the largest step takes 177.3 ns at tt and 207.8 ns at ss, with the output common mode 10.4 and 11.2 mV from vcm (layout notes of int_ota). The step misses its allowance at ss and the common mode at both corners, and both are listed in `signoff/pending`.
+
 The output common mode at the end of phase 2 stays within 2.5 mV of vcm at every corner, inside the 5 mV allowed at the first counted edge. Most of it is the difference between the gate voltage that the sinks need and vbn, which the refresh copies. In copies of the testbench with the waveforms saved, vc − vbn was 1.4 mV at tt, 0.47 mV at ss and 2.26 mV at ff. The same tt waveforms show the common mode about 12 mV above vcm in phase 1, because the refresh switches inject charge into vc as p2 opens, and back within 2 mV by the end of phase 2. Only the comparator uses the outputs in phase 1, and it reads their difference. The top plates return to vcm at every phase 1 and lift it by about 1 mV, which decays with a time constant of about 150 ns (130 kΩ and the diode against 0.9 pF), so about 0.5 mV remains when phase 1 ends.
 
 ## Comparator

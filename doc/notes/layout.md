@@ -64,7 +64,7 @@ pair.mu from `signoff sim signoff/guardtherm_fe.toml pair --corner tt`, extracte
 | 80 C, 1.62 V | 0.57101 | 0.57052 |
 | 80 C, 1.98 V | 0.58326 | 0.58277 |
 
-The models configuration simulates the merged netlists of fe_pair, fe_core and fe_amp in every bench. The front end's figures on them are in the front-end notes. The estimated wire loads of fe_core and fe_amp were removed from their schematics when they were drawn (see the layout notes of fe_core and fe_amp). The short wires between the three blocks are not extracted, since the blocks are not yet assembled.
+The models configuration simulates the merged netlists of fe_pair, fe_core, fe_amp, the sampler and int_ota in every bench. The front end's figures on them are in the front-end notes. The estimated wire loads of fe_core and fe_amp were removed from their schematics when they were drawn (see the layout notes of fe_core and fe_amp). The short wires between the three blocks are not extracted, since the blocks are not yet assembled.
 
 ## Planted fault
 

@@ -43,7 +43,7 @@ The labels are written in the schematic's port order, every one on metal in the 
 
 ## Results
 
-DRC, LVS and the extraction come from `signoff run` on a copy of signoff/guardtherm_adc.toml that lists int_ota alone, with `--only drc,lvs,pex`, at commit 40676ba. `signoff run signoff/guardtherm_adc.toml --only drc,lvs` at the same commit passes int_ota and the front end's three cells and stops only on the sampler, which is not drawn on this branch.
+DRC, LVS and the extraction come from `signoff run` on a copy of signoff/guardtherm_adc.toml that lists int_ota alone, with `--only drc,lvs,pex`, at commit 40676ba. `signoff run signoff/guardtherm_adc.toml --only drc,lvs` at the same commit passes int_ota and the front end's three cells and stopped only on the sampler, which was not yet drawn there. The whole `signoff run signoff/guardtherm_adc.toml` at commit eef04ab, with the sampler drawn, gave the same DRC, LVS and area for int_ota and passed.
 
 | figure | value |
 |---|---|
@@ -65,7 +65,7 @@ The OTA bench ran as `signoff sim SCRATCH ota --corner CORNER`, where SCRATCH is
 | cmfb_ugf_mhz | 7.75 | 14.17 | 6.82 | 12.38 | 8.40 | 15.57 |
 | ota_ua | 11.005 | 10.996 | 8.617 | 8.587 | 13.364 | 13.373 |
 
-On the drawing of commit e7e2cee the bench printed pm_deg of about 440 at every corner, the margin plus one turn, because the loop's continuous phase started a turn higher. The drawing of commit 40676ba does not show it. The loop's bandwidth falls to a little over half of the schematic's without wire loads, and the common-mode loop's to a little over half as well. The gain is 2 dB lower than on the schematic because the kit bins each device by its width per finger and the drawn halves and quad fingers are narrower. A scratch copy of the schematic with the drawn finger counts (nf = 2 on the sinks and both cascode pairs, nf = 4 on the pair) gave 75.94 dB and the extracted sink gm at tt.
+The OTA bench has since been given the sampler itself, extracted, in place of bare capacitor units, so the switches' resistance is in the loop. `signoff run signoff/guardtherm.toml` at commit f1f6aa6 then gave pm_deg 84.83, 89.31 and 84.09, cmfb_pm_deg 91.55, 91.04 and 91.69, ugf_mhz 5.02, 4.36 and 5.51 and dc_gain_db 75.95, 75.72 and 75.04 at tt, ss and ff, and guardtherm_adc's two OTA rows the same. The bench now folds both margins into one turn. On the drawing of commit e7e2cee the bench printed pm_deg of about 440 at every corner, the margin plus one turn, because the loop's continuous phase started a turn higher. The drawing of commit 40676ba does not show it. The loop's bandwidth falls to a little over half of the schematic's without wire loads, and the common-mode loop's to a little over half as well. The gain is 2 dB lower than on the schematic because the kit bins each device by its width per finger and the drawn halves and quad fingers are narrower. A scratch copy of the schematic with the drawn finger counts (nf = 2 on the sinks and both cascode pairs, nf = 4 on the pair) gave 75.94 dB and the extracted sink gm at tt.
 
 The integrator's leak a cycle from `signoff sim SCRATCH noise --corner tt` at commit 40676ba is 2.39e-4 with the front end and int_ota extracted (ota_gain_db 75.94) and 1.89e-4 on the schematics (78.01 dB), against the specification's 5e-4.
 
@@ -82,7 +82,7 @@ The converter's amplifier notes (Integrator OTA) allow 200 ns for the largest st
 
 ## Planted fault
 
-tests/faults/ota_sink_length.patch sets `sink_length` to 0.15 um in the script and the sinks' length to 0.15 um in the schematic alike, so the extraction carries the fault. On a scratch copy of commit 40676ba with the patch applied, `make -B build/layout/int_ota.gds build/layout/int_ota_merged.spice` drew and matched the cell, DRC and LVS stayed clean, and on the extracted netlist the OTA bench gave dc_gain_db 64.75 at tt. The noise bench then gave leak_per_cycle 8.68e-4 against 2.39e-4 clean, above the 5e-4 limit. The project's configuration simulates int_ota on its schematic for now, where the patched schematic carries the fault as well.
+tests/faults/ota_sink_length.patch sets `sink_length` to 0.15 um in the script and the sinks' length to 0.15 um in the schematic alike, so the extraction carries the fault. On a scratch copy of commit 40676ba with the patch applied, `make -B build/layout/int_ota.gds build/layout/int_ota_merged.spice` drew and matched the cell, DRC and LVS stayed clean, and on the extracted netlist the OTA bench gave dc_gain_db 64.75 at tt. The noise bench then gave leak_per_cycle 8.68e-4 against 2.39e-4 clean, above the 5e-4 limit. The models configuration simulates the extracted int_ota, and its fault entry rebuilds the layout (`build = "make layout"`) before the noise bench, which `signoff run signoff/guardtherm.toml` at commit f1f6aa6 passed.
 
 ## Design failures
 

@@ -57,7 +57,7 @@ Every port is labelled on metal in the top cell, with the schematic's port names
 
 ## Results
 
-The figures come from the extracted layout at commit d111647 unless marked as schematic, and a rerun at commit 233be60, whose script differs only in its comments, gave the same. DRC, LVS, area and wiring are from `signoff run signoff/guardtherm_adc.toml --only drc,lvs` and `--only pex`, where int_ota's items fail because its layout was not yet drawn.
+The figures come from the extracted layout at commit d111647 unless marked as schematic, and a rerun at commit 233be60, whose script differs only in its comments, gave the same. DRC, LVS, area and wiring are from `signoff run signoff/guardtherm_adc.toml --only drc,lvs` and `--only pex`, where int_ota's items failed because its layout was not yet drawn. The whole `signoff run signoff/guardtherm_adc.toml` at commit eef04ab, with int_ota drawn, gave the same DRC, LVS and area for the sampler and passed.
 
 | figure | value |
 |---|---|
@@ -87,7 +87,7 @@ Most of the wiring capacitance sits on vss (273 fF, largely the dummies and the 
 
 ## Planted fault
 
-tests/faults/sampler_unit_slip.patch draws one p-side 5C unit (third active row, third column from the outer edge) onto the 4C array's bottom-plate track. On a scratch copy of commit d111647 with the patch applied, `make -B layout` stopped at the sampler's extraction (`signoff extract -D merged= signoff/guardtherm_adc.toml sampler`, Makefile line 43, exit 2) with "FAIL sampler: the layout does not match the schematic: xc5_p1 is cap_mim_m3_1 area=57.461 in the schematic and area=45.968 in the layout; xc4_p1 is cap_mim_m3_1 area=45.968 in the schematic and area=57.461 in the layout". The patch has no fault entry in a configuration yet.
+tests/faults/sampler_unit_slip.patch draws one p-side 5C unit (third active row, third column from the outer edge) onto the 4C array's bottom-plate track. On a scratch copy of commit d111647 with the patch applied, `make -B layout` stopped at the sampler's extraction (`signoff extract -D merged= signoff/guardtherm_adc.toml sampler`, Makefile line 43, exit 2) with "FAIL sampler: the layout does not match the schematic: xc5_p1 is cap_mim_m3_1 area=57.461 in the schematic and area=45.968 in the layout; xc4_p1 is cap_mim_m3_1 area=45.968 in the schematic and area=57.461 in the layout". The converter's configuration runs it as the fault entry `sampler_unit_slip`, whose command is `make -B layout`, and `signoff run signoff/guardtherm_adc.toml` at commit eef04ab passed it.
 
 ## Design failures
 

@@ -74,21 +74,24 @@ The noise bench runs 64 back-to-back conversions of 8192 cycles at the corner's 
 
 ## Results
 
-The extracted fe_pair and the other cells as schematics, at commit f9f3dcb.
+From `signoff run signoff/guardtherm.toml` at commit f1f6aa6, with fe_pair, fe_core, fe_amp, the sampler and int_ota extracted and the comparator and clkgen on their schematics.
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| model_count against the chain's count, 64 cycles | 28 against 28 | 21 against 21 | 38 against 38 | chain, `--corner C -j 1 --out build/final_chain_C` |
-| model_mu, with the departures | 0.4330 | 0.3260 | 0.5884 | same |
-| vs_departure_pct, vref_departure_pct | 0.444, 0.069 | 0.454, 0.044 | 0.391, 0.080 | same |
-| resolution_c | 0.066 | 0.073 | 0.061 | noise, `--out build/final_noise` |
-| frontend_noise_uv, vref_noise_uv, 0.1 Hz to 1 kHz | 8.7, 11.6 | 8.3, 10.9 | 9.1, 12.2 | same |
-| ota_noise_uv, 0.1 Hz to 1 kHz | 41.3 | 40.4 | 43.9 | same |
-| ota_gain_db, leak_per_cycle | 78.0, 1.9e-4 | 77.2, 2.1e-4 | 77.4, 2.0e-4 | same |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| model_count against the chain's count, 64 cycles | 28 against 28 | 21 against 21 | 37 against 38 |
+| model_mu, with the transient's departures | 0.4334 | 0.3264 | 0.5880 |
+| vs_departure_pct, transient, and vs_departure_model_pct, estimate | 0.697, 0.528 | 0.808, 0.662 | 0.584, 0.409 |
+| vref_departure_pct, transient, and vref_departure_model_pct, estimate | 0.076, 0.140 | 0.050, 0.132 | 0.096, 0.149 |
+| resolution_c | 0.066 | 0.073 | 0.061 |
+| frontend_noise_uv, vref_noise_uv, 0.1 Hz to 1 kHz | 8.3, 11.5 | 7.8, 10.8 | 8.7, 12.1 |
+| ota_noise_uv, 0.1 Hz to 1 kHz | 43.2 | 41.1 | 46.8 |
+| ota_gain_db, leak_per_cycle | 75.9, 2.4e-4 | 75.7, 2.4e-4 | 75.0, 2.6e-4 |
+
+The model's count at ff is one below the transistors', which sit 0.69 counts above 64·μ there, within the ±2 counts of the model_agreement row. The model leaves out the switches' injection, which the drawn sampler raised from 0.020 to 0.090 mV a cycle at the integrator's output at tt (layout notes of the sampler). Whether that is the count's cause was not looked into.
 
 The trim bench's figures are in the trim notes.
 
-The project's own row `integrator_leak` holds the leak a cycle under 5e-4, the leak of a 70 dB OTA with these arrays. The planted fault `ota_sink_length` draws the OTA's common-mode sinks at the minimum length. On a patched copy of commit 9a8d5ca the noise bench then printed an OTA gain of 64.8 dB at ff and a leak of 7.2e-4 to 8.7e-4 at the three corners, and the resolution rose to 0.16 to 0.20 °C.
+The project's own row `integrator_leak` holds the leak a cycle under 5e-4, the leak of a 70 dB OTA with these arrays. The planted fault `ota_sink_length` draws the OTA's common-mode sinks at the minimum length, in the schematic and the drawing alike, and its fault entry rebuilds the layout. On a patched copy of commit 9a8d5ca (schematic) the noise bench printed an OTA gain of 64.8 dB at ff and a leak of 7.2e-4 to 8.7e-4 at the three corners, and the resolution rose to 0.16 to 0.20 °C. On the drawn int_ota it gave 64.75 dB and 8.68e-4 at tt (layout notes of int_ota).
 
 ## Not modelled
 
