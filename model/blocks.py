@@ -25,7 +25,7 @@ xfe vdda 0 pd vgp v1 v2 vs vref iamp iota frontend
 * int_ota bias input, stand-in
 xota iota iota vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* the input arrays take 2 Cin vs a cycle from vs, and MN2 refills vs from the v2 branch, so the sampled
+* the input arrays take Cvs vs a cycle from vs, and MN2 refills vs from the v2 branch, so the sampled
 * level is swept with that charge drawn from v2 as a current
 gsampled v2 0 vs 0 {load:.6g}
 
