@@ -16,7 +16,7 @@ guardtherm is a temperature-sensor IP for SKY130 that uses no bipolar junction, 
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives every figure with its conditions, source and run. The rows of the specification stand as follows, from `signoff run` on `signoff/guardtherm.toml` at commit f1f6aa6 and on `signoff/guardtherm_adc.toml` and `signoff/guardtherm_fe.toml` at commit eef04ab, whose circuits, benches and model are the same. Each printed SIGNOFF PASS. The front end (fe_pair, fe_core and fe_amp), the sampler and int_ota are drawn, and their extracted netlists (Magic's, with the parallel fingers merged) are simulated in every bench, with estimated wires between the blocks. The comparator and clkgen are schematics with estimated wire loads, and the logic is its gate netlist on the kit's cell SPICE in both power rows.
+The datasheet, `doc/datasheet.md`, gives every figure with its conditions, source and run. The rows of the specification stand as follows, from `signoff run` on `signoff/guardtherm.toml` at commit f1f6aa6 and on `signoff/guardtherm_adc.toml` and `signoff/guardtherm_fe.toml` at commit eef04ab, whose circuits, benches and model are the same. Each printed SIGNOFF PASS. The front end (fe_pair, fe_core and fe_amp), the sampler and int_ota are drawn, and their extracted netlists (Magic's, with the parallel fingers merged) are simulated in every bench, with estimated wires between the front end's three blocks. The comparator and clkgen are schematics with estimated wire loads, and the logic is its gate netlist on the kit's cell SPICE in both power rows.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|

@@ -56,7 +56,7 @@ Both rows come from run S, through the model with the extracted blocks and the t
 
 ## Characteristics
 
-Conditions are tt at 27 °C and 1.8 V, ss at −20 °C and 1.62 V, and ff at 80 °C and 1.98 V, with the resistor and capacitor corners following the process. The drawn blocks (fe_pair, fe_core, fe_amp, the sampler and int_ota) are simulated as their extracted netlists (Magic, capacitance only, parallel fingers merged) in every run, with estimated wires between the blocks. The comparator and clkgen are schematics with estimated wire loads. Min and max are over the three corners unless stated, and "model" marks a figure of the Python model of error and noise, whose parameters come from block simulations at the same corner.
+Conditions are tt at 27 °C and 1.8 V, ss at −20 °C and 1.62 V, and ff at 80 °C and 1.98 V, with the resistor and capacitor corners following the process. The drawn blocks (fe_pair, fe_core, fe_amp, the sampler and int_ota) are simulated as their extracted netlists (Magic, capacitance only, parallel fingers merged) in every run, with estimated wires between the front end's three blocks. The comparator and clkgen are schematics with estimated wire loads. Min and max are over the three corners unless stated, and "model" marks a figure of the Python model of error and noise, whose parameters come from block simulations at the same corner.
 
 | parameter | conditions | min | typ (tt) | max | unit | source | run |
 |---|---|---|---|---|---|---|---|

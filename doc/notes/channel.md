@@ -38,6 +38,7 @@ The settle draws about 14 µA more from vdda than the counting at tt, and twice 
 ## Design failures
 
 - With the second op amp, the density bench's operating point at ff, 80 °C, 1.98 V was the zero-current state (μ = 0.0013), and the same deck with the first cut's front end also found it in a scratch operating-point run. The chain takes μ from the same kind of operating point. Both decks now include `benches/seed.inc`, a nodeset near the running state whose supply-hung nodes follow vdd, and the density bench gives μ 0.589 there.
+- With int_ota drawn, the chain's operating point at ff, 80 °C, 1.98 V fell into the zero-current state again (vs 0.37 µV), so the conversion row read 37.9 counts against a count of 38 that was itself right, while the same deck with int_ota's schematic found the running state. `benches/seed.inc` now also seeds int_ota's vbn and the common mode, and the operating point at ff gives vs 75.28 mV (`signoff run signoff/guardtherm.toml` at commit f1f6aa6).
 - With Magic's netlist of the drawn fe_pair (310 devices, every finger and dummy), the chain ran past its 30-minute limit at every corner and the startup bench took 22.6 minutes. The configurations now simulate that netlist with its parallel fingers merged and its dummies dropped (layout notes), and the chain took 17.6 to 18.5 minutes.
 - The idle bench ran past its 20-minute limit at tt with about ten simulations sharing the machine (about 15 minutes alone). Its limit is now 40 minutes.
 - The whole-channel count missed by 2.8 counts at tt (chain, tt). The comparator's latch reversed its decision about 3 ns after regenerating, with its outputs overshooting vdda, so the integrator ran to 0.25 V before a correct decision. The fault was trapezoidal integration on the latch's stiff nodes: with `method=gear`, set for every simulation in the sign-off configuration, all decisions in the density bench at tt were right, and the comparator alone decided correctly in either mode.
