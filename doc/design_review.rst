@@ -277,3 +277,9 @@ another run.
        dummies, and the sampler's matrix holds only its own 40 units in a ring of 30 dummies.
      - guardtherm_adc at commit eef04ab: LVS matches the sampler (76 devices, 23 ports) and
        int_ota (83 devices, 14 ports), DRC clean on both.
+   * - R15
+     - Start-up was given as met whatever b does, and trim figures as every error's span.
+     - minor
+     - Start-up stated for the decisions b of the run at f1f6aa6; trim figures as each
+       sample's worst error.
+     - Documents only; no run made.

@@ -22,13 +22,13 @@ The datasheet, `doc/datasheet.md`, gives every figure with its conditions, sourc
 |---|---|---|---|---|---|
 | conversion_typical and conversion, count less 64·μ | ±2 counts | 0.52 | 0.33 | 0.69 | chain |
 | model_agreement, the model's count less the transistors' | ±2 counts | 0 | 0 | −1 | model against chain |
-| trimmed_error, 100 samples | ±2.5 °C | −0.24 to 0.27 | −0.40 to 0.15 | −0.14 to 0.75 | model, trim |
+| trimmed_error, worst error of a sample (largest magnitude, with its sign), lowest and highest of 100 samples | ±2.5 °C | −0.24 to 0.27 | −0.40 to 0.15 | −0.14 to 0.75 | model, trim |
 | trimmed_error_stretch | ±2.0 °C | met | met | met | same |
-| one_point_error, the project's own row, 100 samples | ±2.5 °C | −1.20 to 1.04 | −1.47 to −0.12 | −0.16 to 1.71 | same |
+| one_point_error, the project's own row, worst error of a sample as above | ±2.5 °C | −1.20 to 1.04 | −1.47 to −0.12 | −0.16 to 1.71 | same |
 | untrimmed_spread, 3σ about the mean | printed | −7.79 to 7.51 °C | −11.52 to 0.08 °C | −0.38 to 11.11 °C | same |
 | resolution, rms of an 8192-cycle conversion | 0.2 °C | 0.066 °C | 0.073 °C | 0.061 °C | model with noise from .noise |
 | bit_density μ, −20 and 80 °C, 1.62 and 1.98 V | 0.15 to 0.85 | 0.333 to 0.570 | 0.325 to 0.554 | 0.342 to 0.586 | density |
-| startup, ΔVGS within 25 µV | 50 µs | | 18.65 µs | | startup, clocked converter |
+| startup, ΔVGS within 25 µV, sampled by the clocked converter, for the decisions b in that run, which the bench does not record | 50 µs | | 18.65 µs; missed when b toggles through the settle, listed in `signoff/pending` | | startup, clocked converter |
 | loop_phase_margin | 45° | 86.5° | 85.6° | 88.2° | loop |
 | opamp_offset_sigma, 100 samples | 0.5 mV | 0.384 mV | | | offset |
 | ota_phase_margin and cmfb_phase_margin | 45° | 84.8° and 91.6° | 89.3° and 91.0° | 84.1° and 91.7° | ota |
@@ -44,7 +44,9 @@ The datasheet, `doc/datasheet.md`, gives every figure with its conditions, sourc
 | sampler_density, drawn arrays (guardtherm_adc) | 0.15 to 0.85 | 0.333 to 0.570 | 0.325 to 0.554 | 0.342 to 0.586 | density |
 | ota_loop_phase_margin and ota_cmfb_phase_margin (guardtherm_adc) | 45° | 84.8° and 91.6° | 89.3° and 91.0° | 84.1° and 91.7° | ota, with the drawn sampler |
 
-guardtherm_fe and guardtherm_adc also pass DRC (KLayout's deck and Magic's full rules) and LVS on the drawn blocks: fe_pair 5,782, fe_core 2,944, fe_amp 6,210, sampler 4,266 and int_ota 7,013 µm². The drawn sampler's input array stands 3.010 times the difference of its 5C and 4C arrays on both sides, against 3 in the schematic. The trim bench's estimate of the end-of-phase departure of vs and vref is not yet within a tenth of the chain's transient, and the drawn int_ota settles more slowly than its allowance at ss. Both are listed in `signoff/pending` with the other open items, the start-up under mismatch and vs's dependence on the converter's decision, set out in the front-end notes. `make test` prints that list.
+A sample's errors of the other sign are smaller in magnitude than its worst error and are not in the trim rows' figures; the datasheet's plot of the error before and after trim shows every error.
+
+guardtherm_fe and guardtherm_adc also pass DRC (KLayout's deck and Magic's full rules) and LVS on the drawn blocks: fe_pair 5,782, fe_core 2,944, fe_amp 6,210, sampler 4,266 and int_ota 7,013 µm². The drawn sampler's input array stands 3.010 times the difference of its 5C and 4C arrays on both sides, against 3 in the schematic. The trim bench's estimate of the end-of-phase departure of vs and vref is not yet within a tenth of the chain's transient, and the drawn int_ota settles more slowly than its allowance at ss. Both are listed in `signoff/pending` with the other open items: the start-up, which misses whenever b toggles through the settle and not only under mismatch, and vs's dependence on the converter's decision, set out in the front-end notes. `make test` prints that list.
 
 Six planted faults are [[fault]] entries, each a patch applied to a copy: `miller_to_ground` (the Miller capacitor's plate on vss in the schematic and the drawing alike, so that LVS still matches, caught by loop_phase_margin on the rebuilt extraction), `ota_sink_length` (int_ota's sinks at the minimum length in the schematic and the drawing alike, so the OTA's gain falls on the rebuilt extraction, caught by integrator_leak), `chop_late` (caught by logic_bench), in the front end's configuration `floating_mn2` and `fe_core_segment_short`, and in the converter's configuration `sampler_unit_slip` (a 5C unit wired into the 4C array). The last three are refused by the extraction match of `make layout`.
 

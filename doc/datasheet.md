@@ -47,12 +47,12 @@ The master curve is a product constant, fitted at the typical corner without mis
 |---|---|---|
 | −284.1851 °C | 1169.8380 °C | −460.4813 °C |
 
-| trim | error over −20 to 80 °C and 1.62 to 1.98 V, 100 samples a corner | tt | ss | ff |
+| trim | worst error of a sample over −20 to 80 °C and 1.62 to 1.98 V (the value of largest magnitude, with its sign), lowest and highest of 100 samples a corner | tt | ss | ff |
 |---|---|---|---|---|
 | two-point, 25 and 70 °C | ±2.5 °C required | −0.24 to 0.27 °C | −0.40 to 0.15 °C | −0.14 to 0.76 °C |
 | one-point, 25 °C | ±2.5 °C, the project's own limit | −1.20 to 1.04 °C | −1.47 to −0.12 °C | −0.16 to 1.71 °C |
 
-Both rows come from run S, through the model with the extracted blocks and the trim-point noise of the same 32 conversions. The one-point trim leaves the sensing pair's threshold mismatch, which is an offset of ΔVGS and which a gain cannot remove (trim notes).
+Both rows come from run S, through the model with the extracted blocks and the trim-point noise of the same 32 conversions. A sample's errors of the other sign are smaller in magnitude than its worst error and are not in these figures, and the plot under "Error before and after trim" shows every error. The one-point trim leaves the sensing pair's threshold mismatch, which is an offset of ΔVGS and which a gain cannot remove (trim notes).
 
 ## Characteristics
 
@@ -60,15 +60,15 @@ Conditions are tt at 27 °C and 1.8 V, ss at −20 °C and 1.62 V, and ff at 80 
 
 | parameter | conditions | min | typ (tt) | max | unit | source | run |
 |---|---|---|---|---|---|---|---|
-| error after two-point trim and master curve | −20 to 80 °C, 1.62 to 1.98 V, 100 mismatch samples a corner | −0.40 | −0.24 to 0.27 | 0.75 | °C | model, extracted blocks | S |
-| error after one-point trim and master curve | as above | −1.47 | −1.20 to 1.04 | 1.71 | °C | model, extracted blocks | S |
+| worst error of a sample after two-point trim and master curve | −20 to 80 °C, 1.62 to 1.98 V, 100 mismatch samples a corner | −0.40 | −0.24 to 0.27 | 0.75 | °C | model, extracted blocks | S |
+| worst error of a sample after one-point trim and master curve | as above | −1.47 | −1.20 to 1.04 | 1.71 | °C | model, extracted blocks | S |
 | error with the master curve and no trim, 3σ | as above | −11.52 | −7.79 to 7.51 | 11.11 | °C | model, extracted blocks | S |
-| change of the trimmed reading from 1.8 V to 1.62 or 1.98 V | 100 samples a corner | −0.14 | −0.13 to −0.07 | 0.07 | °C | model, extracted blocks | S |
+| worst change of a sample's trimmed reading from 1.8 V to 1.62 or 1.98 V | 100 samples a corner | −0.14 | −0.13 to −0.07 | 0.07 | °C | model, extracted blocks | S |
 | resolution, rms of one conversion | osr 13, at each corner's temperature | 0.061 | 0.066 | 0.073 | °C | model, noise from .noise | S |
 | bit density μ = 3·ΔVGS/VGS1, as the drawn arrays sample it | −20 and 80 °C, 1.62 and 1.98 V | 0.325 | 0.333 to 0.570 | 0.586 | | extracted blocks | S |
 | count less 64·μ, whole channel | osr 6, μ from the operating point | 0.33 | 0.52 | 0.69 | counts | extracted blocks | S |
 | model's count less the transistors' count | osr 6 | −1 | 0 | 0 | counts | model against transistors | S |
-| start-up, ΔVGS within 25 µV of final, sampled by the clocked converter | ss, −20 °C, 1.62 V | | | 18.65 | µs | extracted blocks | S |
+| start-up, ΔVGS within 25 µV of final, sampled by the clocked converter, for the decisions b of run S | ss, −20 °C, 1.62 V | | | 18.65 | µs | extracted blocks | S |
 | start-up of the front end alone | ss, −20 °C, 1.62 V | | | 19.42 | µs | extracted front end | S |
 | change of ΔVGS from 1.62 to 1.98 V | −20, 27 and 80 °C | 0.033 | 0.039 to 0.044 | 0.049 | mV | extracted front end | S |
 | front-end loop phase margin | | 85.6 | 86.5 | 88.2 | ° | extracted front end | S |
@@ -86,6 +86,8 @@ Conditions are tt at 27 °C and 1.8 V, ss at −20 °C and 1.62 V, and ff at 80 
 | area of the converter's drawn blocks (sampler and int_ota) | | | 11,279 | | µm² | layout | S |
 | area of the logic, routed core | | | 3,943 | | µm² | stock flow | R |
 | area of the comparator and clkgen, estimate | | | 345 | | µm² | twice their devices' own area, from the schematics | E |
+
+The rows of a sample's worst error or change give the value of largest magnitude, with its sign, over the sample's temperatures and supplies, and min and max are the lowest and highest over the samples, as in the trim table above. The start-up bench holds the integrator in reset, so b follows the comparator's offset and the solver's noise, and the bench does not record b. When b toggles through the settle, each decision moves the sampled ΔVGS by more than 25 µV, so the start-up row is not met that way (vs_b_dependence in the open items).
 
 The limits that the specification sets are ±2.5 °C on the trimmed error (±2.0 °C as a stretch), 0.15 to 0.85 on μ, 50 µs on start-up, 45° on each phase margin, 0.5 mV on the op amp's offset σ, 0.2 °C on the resolution, ±2 counts on the channel's count and on the model's agreement, 100 µW of active power and 50 nA of power-down current at tt. The ±0.2 mV on the change of ΔVGS with the supply and the ±2.5 °C on the one-point error are the project's own limits, from the trim's budget.
 
@@ -111,9 +113,9 @@ The area estimate of the blocks not yet drawn is twice the active area of their 
 
 These figures and the next were drawn by `doc/plots.py`, the second step of `make plots`, from the trim bench's 100 mismatch samples at each of tt, ss and ff in run S. Each band spans every sample at 1.62, 1.8 and 1.98 V. The trim points carry the noise of 32 averaged conversions, seeded for each sample. After the two-point trim the ff corner keeps the largest error, about 0.75 °C at −20 °C, because its curvature differs most from the typical master curve. After the one-point trim every band meets at 25 °C and widens with the distance from it, mostly from the sensing pair's threshold mismatch, an offset that a gain cannot remove (trim notes).
 
-The table gives the model's figures from run S.
+The table gives the model's figures from run S. The worst error of a sample is the value of largest magnitude, with its sign. A sample's errors of the other sign are smaller in magnitude than its worst error and are not in these figures, and the plot shows every error.
 
-| corner | before trim, 3σ about the mean | one-point trim, every sample | two-point trim, every sample | two-point trim at 1.8 V alone |
+| corner | before trim, 3σ about the mean | one-point trim, worst error of a sample, lowest and highest | two-point trim, worst error of a sample, lowest and highest | two-point trim at 1.8 V alone, worst error of a sample, lowest and highest |
 |---|---|---|---|---|
 | tt | −7.79 to 7.51 °C | −1.20 to 1.04 °C | −0.24 to 0.27 °C | −0.16 to 0.20 °C |
 | ss | −11.52 to 0.08 °C | −1.47 to −0.12 °C | −0.40 to 0.15 °C | −0.32 to 0.10 °C |
