@@ -46,7 +46,7 @@ The datasheet, `doc/datasheet.md`, gives every figure with its conditions, sourc
 
 A sample's errors of the other sign are smaller in magnitude than its worst error and are not in the trim rows' figures; the datasheet's plot of the error before and after trim shows every error.
 
-guardtherm_fe and guardtherm_adc also pass DRC (KLayout's deck and Magic's full rules) and LVS on the drawn blocks: fe_pair 5,782, fe_core 2,944, fe_amp 6,210, sampler 4,266 and int_ota 7,013 µm². The drawn sampler's input array stands 3.010 times the difference of its 5C and 4C arrays on both sides, against 3 in the schematic. The trim bench's estimate of the end-of-phase departure of vs and vref is not yet within a tenth of the chain's transient, and the drawn int_ota settles more slowly than its allowance at ss. Both are listed in `signoff/pending` with the other open items: the start-up, which misses whenever b toggles through the settle and not only under mismatch, and vs's dependence on the converter's decision, set out in the front-end notes. `make test` prints that list.
+guardtherm_fe and guardtherm_adc also pass DRC (KLayout's deck and Magic's full rules) and LVS on the drawn blocks: fe_pair 5,782, fe_core 2,944, fe_amp 6,210, sampler 4,266 and int_ota 7,013 µm². The drawn sampler's input array stands 3.010 times the difference of its 5C and 4C arrays on both sides, against 3 in the schematic. The trim bench's estimate of the end-of-phase departure of vs and vref is not yet within a tenth of the chain's transient, and the drawn int_ota settles more slowly than its allowance at ss. Both are listed in `signoff/pending` with the other open items: the start-up, which misses whenever b toggles through the settle and not only under mismatch, and vs's dependence on the converter's decision, set out in the front-end notes. The locked limits also set rows on the drawn comparator and clkgen in guardtherm_adc and rows on the whole channel's extraction in `signoff/guardtherm_top.limits.toml`. Neither the two blocks nor the analog top is drawn yet, so those rows stand in `signoff/pending` as not built, and guardtherm_adc prints SIGNOFF OPEN, which is not signed off. `make test` prints that list.
 
 Six planted faults are [[fault]] entries, each a patch applied to a copy: `miller_to_ground` (the Miller capacitor's plate on vss in the schematic and the drawing alike, so that LVS still matches, caught by loop_phase_margin on the rebuilt extraction), `ota_sink_length` (int_ota's sinks at the minimum length in the schematic and the drawing alike, so the OTA's gain falls on the rebuilt extraction, caught by integrator_leak), `chop_late` (caught by logic_bench), in the front end's configuration `floating_mn2` and `fe_core_segment_short`, and in the converter's configuration `sampler_unit_slip` (a 5C unit wired into the 4C array). The last three are refused by the extraction match of `make layout`.
 
